@@ -1,0 +1,60 @@
+import os
+import sys
+
+import numpy as np
+
+from gavota.errors import MeasurementError
+from gavota.offset import offset_and_ripple
+from gavota.raw import read_raw
+
+T0 = 32e-6
+WINDOW = 16 * T0
+STOPPED_WINDOW = 8 * T0
+HOLD = 1.2e-3  # hold parameter of offset.sp
+
+
+def mean_over(time, values, start, stop):
+    keep = (time >= start) & (time <= stop)
+    if np.count_nonzero(keep) < 2:
+        raise MeasurementError(f"no samples between {start:g} s and {stop:g} s")
+    return np.trapezoid(values[keep], time[keep]) / (time[keep][-1] - time[keep][0])
+
+
+def main():
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    vddh = float(os.environ["SIGNOFF_VDDH"])
+    names = ["in", "out", "xdut.xota.vcmp", "xdut.xota.cal_g", "i(vvdd)", "i(vvddh)"]
+    data = read_raw(os.path.join(os.environ["SIGNOFF_DIR"], "offset.raw"), names)
+    time = data["time"]
+
+    # Stream running, the window just before reset
+    end = time[-1]
+    running_stop = end - HOLD
+    running = offset_and_ripple(time, data["in"], data["out"], running_stop - WINDOW, running_stop)
+    keep = (time >= running_stop - WINDOW) & (time <= running_stop)
+    vcmp = data["xdut.xota.vcmp"][keep]
+    ota_power = -vdd * mean_over(time, data["i(vvdd)"], running_stop - WINDOW, running_stop)
+    driver_power = -vddh * mean_over(time, data["i(vvddh)"], running_stop - WINDOW, running_stop)
+
+    # Clock stopped under reset: cal_g must sit low before the offset counts
+    stopped_start = end - STOPPED_WINDOW
+    cal_g = data["xdut.xota.cal_g"][(time >= running_stop + 20e-9) & (time <= end)]
+    if cal_g.size == 0 or np.max(cal_g) > 0.1 * vddh:
+        raise MeasurementError("cal_g is not low after reset with the clock stopped")
+    stopped = offset_and_ripple(time, data["in"], data["out"], stopped_start, end)
+
+    print(f"offset_mv = {running.offset_mv:.6g}")
+    print(f"offset_abs_mv = {abs(running.offset_mv):.6g}")
+    print(f"ripple_pp_mv = {running.ripple_pp_mv:.6g}")
+    print(f"vcmp_ripple_pp_mv = {1e3 * (np.max(vcmp) - np.min(vcmp)):.6g}")
+    print(f"ota_power_nw = {1e9 * ota_power:.6g}")
+    print(f"driver_power_nw = {1e9 * driver_power:.6g}")
+    print(f"offset_stopped_mv = {stopped.offset_mv:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasurementError, KeyError, OSError, ValueError) as error:
+        print(f"offset_post: {error}", file=sys.stderr)
+        sys.exit(1)

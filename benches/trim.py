@@ -1,0 +1,241 @@
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from gavota.errors import MeasurementError
+from gavota.trim import CODE_STEPS, MAX_CODE, offset_before_trim, trim_code
+
+ROOT = Path(__file__).resolve().parent.parent
+SHARED_SOURCES = ["spice/gavota_ota.sp", "spice/gavota.sp", "spice/ddpm_cosim.sp", "benches/load.inc"]
+
+SLOT = 2e-6  # modulator clock period
+PERIOD = CODE_STEPS * SLOT
+MEASURED_PERIODS = 16
+SHARE_TOLERANCE = 0.01  # of one period, against code/16
+
+DECK = """\
+gavota trim: offsets at cal_g low and high, then the stream at the interpolated code
+
+.include %(header)s
+.include %(netlist)s
+%(sources)s
+.param code=8 static_stream=1 stream_level=0
+
+* SUPPLIES
+vvdd vdd 0 {vdd}
+vvddh vddh 0 {vddh}
+
+* INPUT
+vsig sig 0 {vdd/2}
+rsrc sig in 10k
+csrc in 0 1p
+
+* STREAM
+* Icarus sees no negedge when rst_n starts low, so rst_n starts high and falls at 0.1 us
+vclk clk 0 pulse(0 {vddh} 1u 10n 10n 990n 2u)
+vrst rst_n 0 pwl(0 {vddh} 0.1u {vddh} 0.11u 0 0.5u 0 0.51u {vddh})
+vcode3 code3 0 {vddh*(floor(code/8)-2*floor(code/16))}
+vcode2 code2 0 {vddh*(floor(code/4)-2*floor(code/8))}
+vcode1 code1 0 {vddh*(floor(code/2)-2*floor(code/4))}
+vcode0 code0 0 {vddh*(code-2*floor(code/2))}
+
+* The modulator is left out of the operating points. Every analysis starts the d_cosim
+* instance again, and a vvp that has run once cannot be reused in the same ngspice process.
+.if (static_stream == 1)
+vstream stream 0 {stream_level*vddh}
+.else
+xmod clk rst_n code3 code2 code1 code0 stream ddpm_cosim vddh={vddh}
+.endif
+
+* BUFFER
+xdut in out stream vdd vddh 0 gavota
+
+.control
+save v(in) v(out) v(stream) v(vddh)
+
+* CAL_G LOW, CODE 0
+op
+set low_plot = $curplot
+let offset_low = v(out) - v(in)
+print offset_low
+
+* CAL_G HIGH, AS CODE 16 WOULD GIVE
+alterparam stream_level = 1
+reset
+op
+set high_plot = $curplot
+let offset_high = v(out) - v(in)
+print offset_high
+
+* TRIM CODE
+let offset_low = {$low_plot}.offset_low
+let crossing = %(steps)d * offset_low / (offset_low - offset_high)
+let clamped = crossing
+if clamped < 0
+  let clamped = 0
+end
+if clamped > %(max_code)d
+  let clamped = %(max_code)d
+end
+let code = floor(clamped + 0.5)
+print code
+
+* STREAM AT THE CODE
+alterparam static_stream = 0
+alterparam code = $&code
+reset
+tran 1u %(stop).6g 0 50n
+set tran_plot = $curplot
+let offset = v(out) - v(in)
+let share = v(stream) / v(vddh)
+meas tran offset_after avg offset from=%(settle).6g to=%(stop).6g
+meas tran stream_share avg share from=%(settle).6g to=%(stop).6g
+print offset_after
+print stream_share
+write trim.raw v(in) v(out)
+echo "plots = $low_plot $high_plot $tran_plot"
+.endc
+.end
+"""
+
+VALUE_LINE = re.compile(r"(\w+) = (\S+)")
+PLOTS_LINE = re.compile(r"plots = (\S+) (\S+) (\S+)")
+VALUES = ("offset_low", "offset_high", "code", "offset_after", "stream_share")
+# d_cosim only warns when the vvp does not start, and the stream then stays low
+COSIM_FAILURES = ("can not be reused", "mismatched XSPICE/co-simulator")
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set")
+    return value
+
+
+def positive(name):
+    text = environment(name)
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchError(f"{name} is not a number ({text!r})") from None
+    if not (math.isfinite(value) and value > 0):
+        raise BenchError(f"{name} must be positive, got {text}")
+    return value
+
+
+def shared_source(relative):
+    # ddpm_cosim.sp reaches the d_cosim card through $ROOT, which ngspice does not expand
+    text = (ROOT / relative).read_text().replace("$ROOT", str(ROOT))
+    return f"* {relative}\n{text.rstrip()}\n"
+
+
+def write_deck(run_dir, settle):
+    deck = DECK % {
+        "header": environment("SIGNOFF_HEADER"),
+        "netlist": environment("SIGNOFF_NETLIST"),
+        "sources": "\n".join(shared_source(path) for path in SHARED_SOURCES),
+        "steps": CODE_STEPS,
+        "max_code": MAX_CODE,
+        "settle": settle,
+        "stop": settle + MEASURED_PERIODS * PERIOD,
+    }
+    path = run_dir / "trim.sp"
+    path.write_text(deck)
+    return path
+
+
+def run_ngspice(run_dir, deck):
+    log = run_dir / "trim.log"
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir,
+                                capture_output=True, text=True)
+    except OSError as error:
+        raise BenchError(f"ngspice did not start: {error}") from None
+    log.write_text(result.stdout + "\n* STDERR\n" + result.stderr)
+
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited with {result.returncode}, see {log}")
+    errors = [line for line in result.stderr.splitlines() if line.lower().startswith("error")]
+    if errors:
+        raise BenchError(f"ngspice reported {errors[0]!r}, see {log}")
+    for line in (result.stdout + result.stderr).splitlines():
+        if any(failure in line for failure in COSIM_FAILURES):
+            raise BenchError(f"the modulator did not run ({line.strip()!r}), see {log}")
+    return result.stdout, log
+
+
+def parse(output, log):
+    values = {}
+    plots = None
+    for line in output.splitlines():
+        line = line.strip()
+        match = VALUE_LINE.fullmatch(line)
+        if match and match.group(1) in VALUES:
+            name, text = match.groups()
+            if name in values:
+                raise BenchError(f"{name} printed twice, see {log}")
+            try:
+                values[name] = float(text)
+            except ValueError:
+                raise BenchError(f"{name} is not a number ({text!r}), see {log}") from None
+        match = PLOTS_LINE.fullmatch(line)
+        if match:
+            plots = match.groups()
+
+    missing = [name for name in VALUES if name not in values]
+    if missing:
+        raise BenchError(f"no value for {', '.join(missing)} (failed analysis or measure), see {log}")
+    for name, value in values.items():
+        if not math.isfinite(value):
+            raise BenchError(f"{name} is {value}, see {log}")
+
+    # A failed analysis leaves the previous plot current, so its vectors would be read again
+    if plots is None or len(set(plots)) != 3 or not (
+            plots[0].startswith("op") and plots[1].startswith("op") and plots[2].startswith("tran")):
+        raise BenchError(f"the analyses did not give two op plots and a tran plot ({plots}), see {log}")
+    return values
+
+
+def main():
+    window_mv = positive("SIGNOFF_TRIM_WINDOW_MV")
+    vdd = positive("SIGNOFF_VDD")
+    run_dir = Path(environment("SIGNOFF_DIR"))
+
+    # The transient starts from the static operating point, and the trim settled within 0.15 ms at tt
+    settle = 6e-3 if vdd < 0.375 else 0.8e-3
+
+    deck = write_deck(run_dir, settle)
+    output, log = run_ngspice(run_dir, deck)
+    values = parse(output, log)
+
+    offset_low = 1e3 * values["offset_low"]
+    offset_high = 1e3 * values["offset_high"]
+    code = trim_code(offset_low, offset_high)
+    if values["code"] != code:
+        raise BenchError(f"ngspice chose code {values['code']:g} and trim_code chose {code} "
+                         f"from {offset_low:.4f} mV and {offset_high:.4f} mV")
+    share = code / CODE_STEPS
+    if abs(values["stream_share"] - share) > SHARE_TOLERANCE:
+        raise BenchError(f"the stream was high for {values['stream_share']:.4f} of the time, "
+                         f"code {code} should give {share:.4f}")
+    offset_after = 1e3 * values["offset_after"]
+
+    print(f"offset_before_mv = {offset_before_trim(offset_low, offset_high):.6g}")
+    print(f"offset_after_mv = {offset_after:.6g}")
+    print(f"code = {code}")
+    print(f"trimmed_ok = {int(abs(offset_after) <= window_mv)}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, MeasurementError, OSError) as error:
+        print(f"trim: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,25 @@
+from .errors import MeasurementError, RawFileError
+from .offset import OffsetResult, offset_and_ripple
+from .raw import find_trace, read_raw, scan_plots
+from .thd import Harmonics, Window, fundamental_gain, harmonics, thd_percent, whole_periods
+from .trim import offset_at_code, offset_before_trim, trim_code, zero_crossing_code
+
+__all__ = [
+    "Harmonics",
+    "MeasurementError",
+    "OffsetResult",
+    "RawFileError",
+    "Window",
+    "find_trace",
+    "fundamental_gain",
+    "harmonics",
+    "offset_and_ripple",
+    "offset_at_code",
+    "offset_before_trim",
+    "read_raw",
+    "scan_plots",
+    "thd_percent",
+    "trim_code",
+    "whole_periods",
+    "zero_crossing_code",
+]

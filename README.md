@@ -1,0 +1,71 @@
+# gavota
+
+gavota is a 0.4 V, nanowatt unity-gain buffer for the MPPT sampler of an energy-harvesting
+PMU on IHP SG13G2. It takes the sampled fractional open-circuit voltage through about
+10 kOhm and drives the 40 pF hold capacitor that the MPPT comparator reads, from the
+0.35 to 0.45 V cold-start rail over 0 to 70 C. The amplifier is a digital-based OTA
+(DB-OTA) after Toledo et al., "Dynamic and Static Calibration of Ultra-Low-Voltage,
+Digital-Based Operational Transconductance Amplifiers" (Electronics, 2020), Section 2. Its
+offset is trimmed by a gated calibration inverter driven with a 4-bit dyadic digital pulse
+modulated (DDPM) stream from the 1.2 V always-on domain.
+
+## Block diagram
+
+```
+ in --10k--+--> INV1P ----------------+-- a_p --> dm_chain --> x_p, x_pb --+--> output_stage --> out --> 40 pF
+           |                          |                                  |      MPout/MNout
+           +--> CALINV pull-up half --+-> cal_filter (diode, cap_cmim,   +--> cm_extractor --> vcmp
+ vcmp -----+--> CALINV pull-down half-+   mirror into a_p)               |      MPcmp/MNcmp, C_CMP
+           +--> SUMP -----------------+                                  |
+ out ----------> INV1N ----------------+-- a_n --> dm_chain --> x_n, x_nb --+
+ vcmp ---------> SUMN -----------------+
+
+ code[3:0], clk, rst_n --> ddpm_mod (vddh) --> stream --> cal_driver (vddh) --> cal_g --> CALINV gating switches
+```
+
+Each summing inverter shares its output node with the first inverter of its branch, so a_p
+trips where (V_in + V_CMP)/2 equals the inverter trip point. When (x_p, x_n) is (1, 0) MPout
+charges the load and in (0, 1) MNout discharges it. In (1, 1) and (0, 0) the output holds and
+the pumps move vcmp. Code n holds cal_g high for n of the 16 slots of T0 = 32 us. The
+calibration inverter's halves feed diode-connected transistors whose gate capacitors
+average the stream, and mirrors drain the averaged trim current into a_p.
+
+## Results
+
+Figures from `signoff sim` runs of the schematic (xschem leaves with estimated wire loads),
+with the modulator in Icarus through d_cosim. Nothing is extracted yet.
+
+RESULTS_TABLE
+
+The rows that are not met are listed in signoff/pending with their best figure.
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| in | input | sampled voltage, 0.1 to 0.3 V at 0.4 V supply, through about 10 kOhm |
+| out | output | buffered voltage into the 40 pF hold capacitor |
+| stream | input | DDPM trim stream from ddpm_mod, 0 to vddh |
+| vdd | supply | 0.35 to 0.45 V cold-start rail |
+| vddh | supply | 1.08 to 1.32 V always-on domain, cal_driver only |
+| vss | ground | |
+
+ddpm_mod (rtl/ddpm_mod.sv) has the inputs clk (500 kHz), rst_n (asynchronous, active low,
+clears the output register) and code[3:0], and the output stream.
+
+## Use
+
+`make` builds the leaf netlists from xschem/ into build/xschem/ and the Icarus module for
+ngspice's d_cosim into build/cosim/. `make sim` runs the follower at typical and writes
+build/sim/follower_tt.png. `make check` runs the tests and `signoff run` on every
+configuration in signoff/, then prints signoff/pending. `make check` is the test command of
+this project and the body of .ci/run.
+
+## Tools
+
+- signoff, the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is
+  signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+- ngspice 45 with OSDI and XSPICE d_cosim, Icarus Verilog 13, xschem, GNU make.
+- The IHP SG13G2 PDK under $PDK_ROOT (ihp-sg13g2), with its ngspice models.
+- Python 3.11 with the packages pinned in requirements.txt (spicelib, numpy, matplotlib,
+  pytest). The measurement code is the package gavota/.
