@@ -73,14 +73,6 @@ def test_binary_and_ascii_agree(rc_raw):
         np.testing.assert_allclose(ascii_[name], binary[name], rtol=1e-13, atol=1e-18)
 
 
-def test_kept_ascii_file_matches_its_deck(rc_raw):
-    kept = read_raw(CASES / "rc_ascii.raw", ["v(in)", "v(out)"])
-    check_step(kept)
-    fresh = read_raw(rc_raw["binary"], ["v(in)", "v(out)"])
-    for name in kept:
-        np.testing.assert_allclose(kept[name], fresh[name], rtol=1e-13, atol=1e-18)
-
-
 @pytest.mark.parametrize("name", ["v(out)", "out", "V(OUT)", "OUT"])
 def test_trace_name_forms(rc_raw, name):
     data = read_raw(rc_raw["binary"], [name])

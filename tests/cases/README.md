@@ -1,3 +1,3 @@
 # Test cases
 
-The decks here need no PDK. `rc_ascii.raw` is written by `ngspice -b rc.cir` run in this folder, which also writes a binary copy that is not kept. The tests run `rc.cir`, `sine.cir` and `ripple.cir` again into their own temporary folders.
+The decks here need no PDK. The tests run `rc.cir`, `sine.cir` and `ripple.cir` with ngspice into their own temporary folders, so no raw file is kept.
