@@ -1,6 +1,6 @@
 gavota startup: vdd ramps in 100 us with C_CMP and the load discharged, input at vdd/2, code 8
 
-.param code=8 ramp=100u run=8m
+.param code=8 ramp=100u run=6.5m
 .include $ROOT/spice/gavota_ota.sp
 .include $ROOT/spice/gavota.sp
 .include $ROOT/benches/modulator.inc

@@ -32,8 +32,10 @@ run that covers it. Runs named here are benches of signoff/gavota.toml on the sc
        follower gain near 1.3.
      - serious
      - Each half has one unit device on inp and one on vcmp.
-     - thd bench gain at every corner (follow rows). The runs at codes 0 and 15 at tt are
-       not made yet.
+     - thd bench gain at every corner (follow rows). At tt the thd bench at code 0 gave a
+       gain of 1.167 (THD 0.96 %) and at code 15 a gain of 0.863 (THD 1.31 %), from
+       `signoff sim` with code=0,15 on the schematic. The fix does not hold at the end
+       codes yet (doc/failures.rst).
    * - DR4
      - A stopped clock leaves the stream in its last slot, so offset_stopped_mv lands in
        either static state.

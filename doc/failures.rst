@@ -76,3 +76,13 @@ and released it before the first clock edge, so Icarus never saw the reset, the 
 stayed unknown and the stream stayed at 0 V. Runs looked healthy but were at code 0. The
 benches now hold rst_n low across the first clock edge, and the trim bench checks the
 stream's high time against the code.
+
+Follower gain moves with the trim code
+--------------------------------------
+
+The thd bench at tt gave a gain of 0.987 at code 8, but 1.167 at code 0 and 0.863 at
+code 15. The unit inverter trips near 0.17 V, so vcmp settles about 60 mV below the input.
+The in device and the vcmp device of a calibration half then carry unequal currents, and
+their changes with the signal do not cancel as they would at vdd/2. At code 8 the two halves
+mostly cancel each other. The fix is a unit inverter that trips at vdd/2 (a longer nMOS),
+which is not made yet. It is listed in signoff/pending.

@@ -35,7 +35,29 @@ average the stream, and mirrors drain the averaged trim current into a_p.
 Figures from `signoff sim` runs of the schematic (xschem leaves with estimated wire loads),
 with the modulator in Icarus through d_cosim. Nothing is extracted yet.
 
-RESULTS_TABLE
+| row | limit | tt_27c_400mv | ss_0c_350mv | ff_70c_450mv |
+|---|---|---|---|---|
+| follower gain (follow_typical, follow_corners) | 0.95 to 1.05 | 0.987 | 1.005 | no value, the run stops |
+| THD, 40 mV at 100 Hz (thd_typical, thd_corners) | 3 % at tt, 5 % | 1.34 % | 3.86 % | no value, the run stops |
+| THD, 60 mV (thd_60mv, stretch) | 2 % | 0.81 % | | |
+| offset at code 8 (offset_code8) | 10 mV | -0.34 mV | -5.48 mV | no value, the run stops |
+| offset after trim, 20 seeds (offset_trimmed) | 18 of 20 within 6 mV | 20 of 20, -1.0 to -4.6 mV | | |
+| closed-loop bandwidth (bandwidth) | 1 kHz | 8 kHz or more | 623 Hz | no value, the run stops |
+| step overshoot (step_overshoot) | 20 % | 0.50 % | 0.14 % | no value, the run stops |
+| step settling from 2 ms (step_settle) | 2 mV | 0.10 mV | 0.11 mV | no value, the run stops |
+| start-up (startup) | 5 ms | 0.11 ms | 2.79 ms | no value, the run stops |
+| OTA power at code 8 (power, power_low stretch) | 30 nW, 15 nW | 27.8 nW | 0.77 nW | |
+| cal_driver power from vddh | reported apart | 25.2 nW | 6.2 nW | |
+| trim span, code 0 from code 8 (trim_span_low) | 15 mV | 21.9 mV | | |
+| trim span, code 15 from code 8 (trim_span_high) | 15 mV | 14.8 mV | | |
+| largest trim step (trim_step) | 3 mV | 2.92 mV | | |
+| output ripple at code 8 | 1 mV pp | 0.93 mV | 0.10 mV | |
+| vcmp ripple at code 8 | 20 mV pp | 19.0 mV | 29.5 mV | |
+
+Every figure comes from the whole `signoff run signoff/gavota.toml` made before this
+revision was committed, on the schematic. The modulator's own power is not simulated,
+because it runs in Icarus. At ff_70c_450mv every run stops with "timestep too small"
+before it gives a figure (doc/cpu_time.rst).
 
 The rows that are not met are listed in signoff/pending with their best figure.
 
