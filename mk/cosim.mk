@@ -20,10 +20,12 @@ $(COSIM_VVP): $(COSIM_RTL) mk/cosim.mk | $(COSIM_DIR)
 # Model card with the absolute vvp path
 # ngspice lowers sim_args to lower case and expands no variables in it, so the
 # path is fixed here and the card is reached through .include $ROOT/...
-# A path with capitals would make Icarus find no file and ngspice hang, so it
-# is refused. The card is only rewritten when its text changes.
+# A path with capitals makes Icarus find no file and ngspice hang in a direct
+# run. signoff links the vvp file into each run folder under a lower-case name,
+# so the benches are not affected and such a path only gets a warning. The card
+# is only rewritten when its text changes.
 $(COSIM_MODEL): $(COSIM_VVP) mk/cosim.mk cosim-model-path
 	@path='$(abspath $(COSIM_VVP))'; \
-	case "$$path" in *[[:upper:]]*) echo "cosim: $$path has capitals, which d_cosim cannot load" >&2; exit 1;; esac; \
+	case "$$path" in *[[:upper:]]*) echo "cosim: warning: $$path has capitals, which a direct ngspice run cannot load" >&2;; esac; \
 	printf '%s\n' ".model ddpm_vvp d_cosim simulation=\"ivlng\" sim_args=[\"$$path\"] delay=1p" > $@.new; \
 	if cmp -s $@.new $@; then rm $@.new; else mv $@.new $@; fi
