@@ -4,20 +4,13 @@ import sys
 import numpy as np
 
 from gavota.errors import MeasurementError
-from gavota.offset import offset_and_ripple
+from gavota.offset import offset_and_ripple, time_mean
 from gavota.raw import read_raw
 
 T0 = 32e-6
 WINDOW = 16 * T0
 STOPPED_WINDOW = 8 * T0
 HOLD = 1.2e-3  # hold parameter of offset.sp
-
-
-def mean_over(time, values, start, stop):
-    keep = (time >= start) & (time <= stop)
-    if np.count_nonzero(keep) < 2:
-        raise MeasurementError(f"no samples between {start:g} s and {stop:g} s")
-    return np.trapezoid(values[keep], time[keep]) / (time[keep][-1] - time[keep][0])
 
 
 def main():
@@ -33,8 +26,8 @@ def main():
     running = offset_and_ripple(time, data["in"], data["out"], running_stop - WINDOW, running_stop)
     keep = (time >= running_stop - WINDOW) & (time <= running_stop)
     vcmp = data["xdut.xota.vcmp"][keep]
-    ota_power = -vdd * mean_over(time, data["i(vvdd)"], running_stop - WINDOW, running_stop)
-    driver_power = -vddh * mean_over(time, data["i(vvddh)"], running_stop - WINDOW, running_stop)
+    ota_power = -vdd * time_mean(time, data["i(vvdd)"], running_stop - WINDOW, running_stop)
+    driver_power = -vddh * time_mean(time, data["i(vvddh)"], running_stop - WINDOW, running_stop)
 
     # Clock stopped under reset: cal_g must sit low before the offset counts
     stopped_start = end - STOPPED_WINDOW

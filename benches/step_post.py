@@ -4,18 +4,12 @@ import sys
 import numpy as np
 
 from gavota.errors import MeasurementError
+from gavota.offset import time_mean
 from gavota.raw import read_raw
 
 T0 = 32e-6
 OBSERVE = 3e-3  # observe parameter of step.sp
 SETTLE_FROM = 2e-3
-
-
-def mean_over(time, values, start, stop):
-    keep = (time >= start) & (time <= stop)
-    if np.count_nonzero(keep) < 2:
-        raise MeasurementError(f"no samples between {start:g} s and {stop:g} s")
-    return np.trapezoid(values[keep], time[keep]) / (time[keep][-1] - time[keep][0])
 
 
 def main():
@@ -24,8 +18,8 @@ def main():
     end = time[-1]
     step_at = end - OBSERVE
 
-    initial = mean_over(time, out, step_at - 8 * T0, step_at)
-    final = mean_over(time, out, end - 16 * T0, end)
+    initial = time_mean(time, out, step_at - 8 * T0, step_at)
+    final = time_mean(time, out, end - 16 * T0, end)
     swing = final - initial
     if abs(swing) < 5e-3:
         raise MeasurementError(f"the output moved {1e3 * swing:.3g} mV for a 20 mV step")

@@ -19,6 +19,24 @@ class OffsetResult:
         return abs(self.offset_mv)
 
 
+def _window_times(t, start, stop):
+    """Sample times strictly inside [start, stop], with both ends added."""
+    inside = (t > start) & (t < stop)
+    if np.count_nonzero((t >= start) & (t <= stop)) < 2:
+        raise MeasurementError(f"window {start} s to {stop} s holds fewer than two samples")
+    return np.concatenate(([start], t[inside], [stop]))
+
+
+def time_mean(t, y, start, stop):
+    """Mean of y over [start, stop], weighted by time."""
+    t, (y,) = as_samples(t, [y])
+    if not (t[0] <= start < stop <= t[-1]):
+        raise MeasurementError(f"window {start} s to {stop} s lies outside the samples "
+                               f"({t[0]} s to {t[-1]} s) or is empty")
+    times = _window_times(t, start, stop)
+    return float(np.trapezoid(np.interp(times, t, y), times) / (stop - start))
+
+
 def offset_and_ripple(t, v_in, v_out, start, stop=None, period=None):
     """Mean of v_out - v_in and peak-to-peak ripple of v_out in mV over [start, stop].
 
@@ -44,10 +62,7 @@ def offset_and_ripple(t, v_in, v_out, start, stop=None, period=None):
             raise MeasurementError(f"window of {stop - start} s is shorter than one period of {period} s")
         stop = min(start + periods * period, float(t[-1]))
 
-    inside = (t > start) & (t < stop)
-    if np.count_nonzero((t >= start) & (t <= stop)) < 2:
-        raise MeasurementError(f"window {start} s to {stop} s holds fewer than two samples")
-    times = np.concatenate(([start], t[inside], [stop]))
+    times = _window_times(t, start, stop)
     difference = np.interp(times, t, v_out - v_in)
     output = np.interp(times, t, v_out)
 

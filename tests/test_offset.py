@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from gavota import MeasurementError, offset_and_ripple
+from gavota.offset import time_mean
 
 PERIOD = 1e-3
 START = 2e-3
@@ -74,3 +75,17 @@ def test_bad_window_raises(start, stop, period, match):
     v_in, v_out = buffer_model(t)
     with pytest.raises(MeasurementError, match=match):
         offset_and_ripple(t, v_in, v_out, start, stop, period)
+
+
+def test_time_mean_weights_by_time():
+    # Dense steps on the low level must not pull the mean down
+    t = np.concatenate((np.linspace(0.0, 1e-3, 1001), [2e-3, 3e-3, 4e-3]))
+    y = np.where(t <= 1e-3, 0.0, 1.0)
+    assert time_mean(t, y, 2e-3, 4e-3) == pytest.approx(1.0)
+    assert time_mean(t, y, 0.0, 4e-3) == pytest.approx(2.5 / 4.0)
+
+
+def test_time_mean_refuses_a_window_outside_the_samples():
+    t = np.linspace(0.0, 1e-3, 11)
+    with pytest.raises(MeasurementError):
+        time_mean(t, np.ones_like(t), 0.5e-3, 2e-3)
