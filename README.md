@@ -64,8 +64,8 @@ The rows that are not met are listed in signoff/pending with their best figure.
 ![follower at tt](doc/follower_tt.png)
 
 doc/follower_tt.png is the input and output of the thd run at tt_27c_400mv, plotted by
-benches/follower.py, which `make sim` runs (it writes build/sim/follower_tt.png, copied here
-by hand). The thick input trace is the kick of each cal_g edge on the 10 kOhm source.
+benches/follower.py, which `make sim` runs. It writes build/sim/follower_tt.png, of which
+this file is a copy. The thick input trace is the kick of each cal_g edge on the 10 kOhm source.
 
 ## Ports
 
