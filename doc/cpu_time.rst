@@ -65,6 +65,7 @@ core-minutes for 12 ms of simulated time with two runs in parallel.
      - 6.5 ms
 
 The whole run took 43 minutes of wall time and 202 core-minutes, with two more THD runs of
-about 17 minutes each sharing the machine. CI runs the same configuration, so it
-does not meet its 30-minute aim yet. The ff runs are the first thing to fix, because a
+about 17 minutes each sharing the machine. .ci/run on a clean clone, which runs the same
+configuration alone, took 42 minutes of wall time (2523 s) and 207 core-minutes, so it does
+not meet its 30-minute aim yet. The ff runs are the first thing to fix, because a
 step that is short enough for the fast corner costs about five times more.

@@ -54,8 +54,8 @@ with the modulator in Icarus through d_cosim. Nothing is extracted yet.
 | output ripple at code 8 | 1 mV pp | 0.93 mV | 0.10 mV | |
 | vcmp ripple at code 8 | 20 mV pp | 19.0 mV | 29.5 mV | |
 
-Every figure comes from the whole `signoff run signoff/gavota.toml` made before this
-revision was committed, on the schematic. The modulator's own power is not simulated,
+Every figure comes from the whole `signoff run signoff/gavota.toml` of .ci/run on a clean
+clone, on the schematic. The modulator's own power is not simulated,
 because it runs in Icarus. At ff_70c_450mv every run stops with "timestep too small"
 before it gives a figure (doc/cpu_time.rst).
 
