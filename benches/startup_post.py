@@ -4,6 +4,7 @@ import sys
 import numpy as np
 
 from gavota.errors import MeasurementError
+from gavota.offset import time_mean
 from gavota.raw import read_raw
 
 T0 = 32e-6
@@ -22,10 +23,10 @@ def main():
     if data["vdd"][-1] < 0.9 * vdd:
         raise MeasurementError("vdd never reached 90 %")
 
-    tail = time >= end - 8 * T0
-    final = np.mean(out[tail])
-    error_mv = 1e3 * abs(final - np.mean(data["in"][tail]))
-    vcmp = np.mean(data["xdut.xota.vcmp"][tail])
+    tail = end - 8 * T0
+    final = time_mean(time, out, tail, end)
+    error_mv = 1e3 * abs(final - time_mean(time, data["in"], tail, end))
+    vcmp = time_mean(time, data["xdut.xota.vcmp"], tail, end)
 
     # A buffer that ends away from its input, or with vcmp on a rail, has not started at all
     if error_mv > STARTED_MV or not RAIL_MARGIN < vcmp < vdd - RAIL_MARGIN:
