@@ -32,7 +32,7 @@ average the stream, and mirrors drain the averaged trim current into a_p.
 
 ## Results
 
-Figures from `signoff sim` runs of the schematic (xschem leaves with estimated wire loads),
+The figures are simulations of the schematic (xschem leaves with estimated wire loads),
 with the modulator in Icarus through d_cosim. Nothing is extracted yet.
 
 | row | limit | tt_27c_400mv | ss_0c_350mv | ff_70c_450mv |
