@@ -4,20 +4,29 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 LOCKED := $(wildcard signoff/*.limits.toml)
 CONFIGS := $(filter-out $(LOCKED),$(CONFIGS))
+PACKAGES := build/python.stamp
 
-.PHONY: all sim check test signoff
+.PHONY: all sim check test signoff thd-codes gain-corners
 all: netlists cosim
 
 include mk/xschem.mk
 include mk/cosim.mk
 
-sim: all
+# PYTHON PACKAGES
+# signoff runs the post scripts as python3 benches/NAME.py, which finds gavota only when installed
+$(PACKAGES): requirements.txt pyproject.toml
+	mkdir -p $(@D)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-deps -e .
+	touch $@
+
+sim: all $(PACKAGES)
 	$(PYTHON) benches/follower.py build/sim
 
-test:
+test: $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+signoff: all $(PACKAGES)
 	@status=0; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || status=1; \
@@ -25,3 +34,39 @@ signoff: all
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 check: all test signoff
+
+# THD AND GAIN AT THE END CODES
+# amp is set along with code, because the thd_60mv row would add a second run at 60 mV.
+# signoff sim exits 1 when a row misses, as the gain rows do at the end codes, so the
+# figures are taken from post.log, which is only written for a run without a fault.
+THD_CODES := 0 15
+THD_CODE_LINES := $(THD_CODES:%=build/thd_code%.line)
+
+.PHONY: FORCE
+build/thd_code%.line: all $(PACKAGES) FORCE
+	@rm -f $@ build/thd_codes.txt
+	-signoff sim signoff/gavota.toml thd --corner tt_27c_400mv --at code=$* --at amp=0.04 --out build/thd_code$*
+	@logs="$$(ls build/thd_code$*/spec/thd/*/post.log 2>/dev/null)"; \
+	[ $$(echo $$logs | wc -w) -eq 1 ] || { echo "thd-codes: no single post.log for code $*" >&2; exit 1; }; \
+	awk -v code=$* -F ' = ' '$$1 == "thd_pct" { thd = $$2 } $$1 == "gain" { gain = $$2 } \
+		END { if (thd == "" || gain == "") exit 1; print code, thd, gain }' $$logs > $@ \
+		|| { echo "thd-codes: no thd_pct or gain in $$logs" >&2; rm -f $@; exit 1; }
+
+thd-codes: $(THD_CODE_LINES)
+	{ echo "code thd_pct gain"; cat $^; } > build/thd_codes.txt
+	@cat build/thd_codes.txt
+
+# STATIC GAIN AT EVERY CORNER
+# No row reads the gain bench, so signoff run leaves it out; this target runs it per corner.
+GAIN_CORNERS := tt_27c_400mv ss_0c_350mv ff_70c_450mv
+
+build/gain_%.txt: all $(PACKAGES) FORCE
+	@rm -f $@
+	signoff sim signoff/gavota.toml gain --corner $* --out build/gain_$*
+	@log="build/gain_$*/spec/gain/$*/post.log"; \
+	test -s "$$log" || { echo "gain-corners: no $$log" >&2; exit 1; }; \
+	{ echo "corner $*"; cat "$$log"; } > $@
+
+gain-corners: $(GAIN_CORNERS:%=build/gain_%.txt)
+	cat $^ > build/gain_corners.txt
+	@cat build/gain_corners.txt

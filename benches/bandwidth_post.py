@@ -8,10 +8,10 @@ from gavota.thd import fundamental_gain
 
 # TONES OF benches/bandwidth.sp
 FAST_SETTLE_S = 0.6e-3
-SLOW_SETTLE_S = 6e-3
+SLOW_SETTLE_S = 5e-3
 SLOW_VDD = 0.375
-TONES = [(1e3, 3), (2e3, 4), (4e3, 4), (8e3, 4)]  # frequency in Hz, periods
-MEASURED_PERIODS = 2
+TONES = [(1e3, 2), (2e3, 2), (4e3, 2), (8e3, 2)]  # frequency in Hz, periods
+MEASURED_PERIODS = 1
 CORNER_GAIN = 0.707
 
 

@@ -1,8 +1,9 @@
 gavota offset: DC input at vdd/2, code 8 with the stream running, then the clock stopped under reset
 
 * Stream runs until stop, then rst_n is asserted and the clock halts with cal_g low
-.param code=8 settle={vdd < 0.375 ? 6m : 0.6m} window=0.512m hold=1.2m
+.param code=8 settle={vdd < 0.375 ? 5m : 0.6m} window=0.512m hold=1.2m
 .param stop={settle+window}
+.param maxstep={vdd > 0.425 ? 10n : 50n}
 .include $ROOT/spice/gavota_ota.sp
 .include $ROOT/spice/gavota.sp
 .include $ROOT/spice/ddpm_cosim.sp
@@ -30,7 +31,9 @@ csrc in 0 1p
 xdut in out stream vdd vddh 0 gavota
 .include $ROOT/benches/load.inc
 
-.tran 1u {stop+hold} 0 50n
+* Steps of 50 ns at most, and of 10 ns at the fast corner (vdd above 0.425 V), where caps
+* of 30 and 40 ns let ngspice stop with timestep too small
+.tran 1u {stop+hold} 0 {maxstep}
 .control
 save v(in) v(out) v(xdut.xota.vcmp) v(xdut.xota.cal_g) i(vvdd) i(vvddh)
 run

@@ -26,6 +26,7 @@ def main():
     running = offset_and_ripple(time, data["in"], data["out"], running_stop - WINDOW, running_stop)
     keep = (time >= running_stop - WINDOW) & (time <= running_stop)
     vcmp = data["xdut.xota.vcmp"][keep]
+    v_in = data["in"][keep]
     ota_power = -vdd * time_mean(time, data["i(vvdd)"], running_stop - WINDOW, running_stop)
     driver_power = -vddh * time_mean(time, data["i(vvddh)"], running_stop - WINDOW, running_stop)
 
@@ -39,6 +40,7 @@ def main():
     print(f"offset_mv = {running.offset_mv:.6g}")
     print(f"offset_abs_mv = {abs(running.offset_mv):.6g}")
     print(f"ripple_pp_mv = {running.ripple_pp_mv:.6g}")
+    print(f"in_ripple_pp_mv = {1e3 * (np.max(v_in) - np.min(v_in)):.6g}")
     print(f"vcmp_ripple_pp_mv = {1e3 * (np.max(vcmp) - np.min(vcmp)):.6g}")
     print(f"ota_power_nw = {1e9 * ota_power:.6g}")
     print(f"driver_power_nw = {1e9 * driver_power:.6g}")

@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 from gavota.errors import MeasurementError
+from gavota.gain import STEP, gain_at_code
 from gavota.trim import CODE_STEPS, MAX_CODE, offset_before_trim, trim_code
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -13,23 +14,24 @@ SHARED_SOURCES = ["spice/gavota_ota.sp", "spice/gavota.sp", "spice/ddpm_cosim.sp
 
 SLOT = 2e-6  # modulator clock period
 PERIOD = CODE_STEPS * SLOT
-MEASURED_PERIODS = 16
+MEASURED_PERIODS = 8
 SHARE_TOLERANCE = 0.01  # of one period, against code/16
+INPUT_TOLERANCE = 50e-6
 
 DECK = """\
-gavota trim: offsets at cal_g low and high, then the stream at the interpolated code
+gavota trim: offsets and gain points at cal_g low and high, then the stream at the interpolated code
 
 .include %(header)s
 .include %(netlist)s
 %(sources)s
-.param code=8 static_stream=1 stream_level=0
+.param code=8 static_stream=1 stream_level=0 delta=0
 
 * SUPPLIES
 vvdd vdd 0 {vdd}
 vvddh vddh 0 {vddh}
 
 * INPUT
-vsig sig 0 {vdd/2}
+vsig sig 0 {vdd/2+delta}
 rsrc sig in 10k
 csrc in 0 1p
 
@@ -42,7 +44,7 @@ vcode2 code2 0 {vddh*(floor(code/4)-2*floor(code/8))}
 vcode1 code1 0 {vddh*(floor(code/2)-2*floor(code/4))}
 vcode0 code0 0 {vddh*(code-2*floor(code/2))}
 
-* The modulator is left out of the operating points. Every analysis starts the d_cosim
+* The modulator is left out of the static runs. Every analysis starts the d_cosim
 * instance again, and a vvp that has run once cannot be reused in the same ngspice process.
 .if (static_stream == 1)
 vstream stream 0 {stream_level*vddh}
@@ -56,22 +58,63 @@ xdut in out stream vdd vddh 0 gavota
 .control
 save v(in) v(out) v(stream) v(vddh)
 
+* Each static state is a short transient from the operating point, averaged over its
+* last 40 us. A few seeds' operating points latch with the output near 0.1 V, and the
+* loop leaves that state within 20 us.
+
 * CAL_G LOW, CODE 0
-op
+tran 1u %(static).6g 0 50n
 set low_plot = $curplot
-let offset_low = v(out) - v(in)
+let offset = v(out) - v(in)
+meas tran offset_low avg offset from=%(static_from).6g to=%(static).6g
 print offset_low
 
 * CAL_G HIGH, AS CODE 16 WOULD GIVE
 alterparam stream_level = 1
 reset
-op
+tran 1u %(static).6g 0 50n
 set high_plot = $curplot
-let offset_high = v(out) - v(in)
+let offset = v(out) - v(in)
+meas tran offset_high avg offset from=%(static_from).6g to=%(static).6g
 print offset_high
+
+* GAIN POINTS, CAL_G HIGH
+alterparam delta = %(minus).6g
+reset
+tran 1u %(static).6g 0 50n
+set high_minus_plot = $curplot
+meas tran in_high_minus avg v(in) from=%(static_from).6g to=%(static).6g
+meas tran out_high_minus avg v(out) from=%(static_from).6g to=%(static).6g
+print in_high_minus out_high_minus
+
+alterparam delta = %(plus).6g
+reset
+tran 1u %(static).6g 0 50n
+set high_plus_plot = $curplot
+meas tran in_high_plus avg v(in) from=%(static_from).6g to=%(static).6g
+meas tran out_high_plus avg v(out) from=%(static_from).6g to=%(static).6g
+print in_high_plus out_high_plus
+
+* GAIN POINTS, CAL_G LOW
+alterparam stream_level = 0
+reset
+tran 1u %(static).6g 0 50n
+set low_plus_plot = $curplot
+meas tran in_low_plus avg v(in) from=%(static_from).6g to=%(static).6g
+meas tran out_low_plus avg v(out) from=%(static_from).6g to=%(static).6g
+print in_low_plus out_low_plus
+
+alterparam delta = %(minus).6g
+reset
+tran 1u %(static).6g 0 50n
+set low_minus_plot = $curplot
+meas tran in_low_minus avg v(in) from=%(static_from).6g to=%(static).6g
+meas tran out_low_minus avg v(out) from=%(static_from).6g to=%(static).6g
+print in_low_minus out_low_minus
 
 * TRIM CODE
 let offset_low = {$low_plot}.offset_low
+let offset_high = {$high_plot}.offset_high
 let crossing = %(steps)d * offset_low / (offset_low - offset_high)
 let clamped = crossing
 if clamped < 0
@@ -85,6 +128,7 @@ print code
 
 * STREAM AT THE CODE
 alterparam static_stream = 0
+alterparam delta = 0
 alterparam code = $&code
 reset
 tran 1u %(stop).6g 0 50n
@@ -96,14 +140,19 @@ meas tran stream_share avg share from=%(settle).6g to=%(stop).6g
 print offset_after
 print stream_share
 write trim.raw v(in) v(out)
-echo "plots = $low_plot $high_plot $tran_plot"
+echo "plots = $low_plot $high_plot $high_minus_plot $high_plus_plot $low_plus_plot $low_minus_plot $tran_plot"
 .endc
 .end
 """
 
 VALUE_LINE = re.compile(r"(\w+) = (\S+)")
-PLOTS_LINE = re.compile(r"plots = (\S+) (\S+) (\S+)")
-VALUES = ("offset_low", "offset_high", "code", "offset_after", "stream_share")
+PLOTS_LINE = re.compile(r"plots = (\S+(?: \S+)*)")
+GAIN_POINTS = [f"{quantity}_{state}_{point}" for quantity in ("in", "out")
+               for state in ("low", "high") for point in ("minus", "plus")]
+VALUES = ("offset_low", "offset_high", "code", "offset_after", "stream_share", *GAIN_POINTS)
+STATIC_PLOTS = 6
+STATIC_RUN = 100e-6  # each static state, from its operating point
+STATIC_AVERAGE = 40e-6
 # d_cosim only warns when the vvp does not start, and the stream then stays low
 COSIM_FAILURES = ("can not be reused", "mismatched XSPICE/co-simulator")
 
@@ -145,6 +194,10 @@ def write_deck(run_dir, settle):
         "max_code": MAX_CODE,
         "settle": settle,
         "stop": settle + MEASURED_PERIODS * PERIOD,
+        "static": STATIC_RUN,
+        "static_from": STATIC_RUN - STATIC_AVERAGE,
+        "minus": -STEP / 2,
+        "plus": STEP / 2,
     }
     path = run_dir / "trim.sp"
     path.write_text(deck)
@@ -187,7 +240,7 @@ def parse(output, log):
                 raise BenchError(f"{name} is not a number ({text!r}), see {log}") from None
         match = PLOTS_LINE.fullmatch(line)
         if match:
-            plots = match.groups()
+            plots = match.group(1).split()
 
     missing = [name for name in VALUES if name not in values]
     if missing:
@@ -197,9 +250,9 @@ def parse(output, log):
             raise BenchError(f"{name} is {value}, see {log}")
 
     # A failed analysis leaves the previous plot current, so its vectors would be read again
-    if plots is None or len(set(plots)) != 3 or not (
-            plots[0].startswith("op") and plots[1].startswith("op") and plots[2].startswith("tran")):
-        raise BenchError(f"the analyses did not give two op plots and a tran plot ({plots}), see {log}")
+    if plots is None or len(plots) != STATIC_PLOTS + 1 or len(set(plots)) != len(plots) or not (
+            all(plot.startswith("tran") for plot in plots)):
+        raise BenchError(f"the analyses did not give {STATIC_PLOTS + 1} distinct tran plots ({plots}), see {log}")
     return values
 
 
@@ -209,7 +262,7 @@ def main():
     run_dir = Path(environment("SIGNOFF_DIR"))
 
     # The transient starts from the static operating point, and the trim settled within 0.15 ms at tt
-    settle = 6e-3 if vdd < 0.375 else 0.8e-3
+    settle = 5e-3 if vdd < 0.375 else 0.4e-3
 
     deck = write_deck(run_dir, settle)
     output, log = run_ngspice(run_dir, deck)
@@ -227,10 +280,20 @@ def main():
                          f"code {code} should give {share:.4f}")
     offset_after = 1e3 * values["offset_after"]
 
+    # Gain at the code, from the outputs at vdd/2 +- 20 mV in both static states
+    for state in ("low", "high"):
+        span = values[f"in_{state}_plus"] - values[f"in_{state}_minus"]
+        if abs(span - STEP) > INPUT_TOLERANCE:
+            raise BenchError(f"v(in) moved {1e3 * span:.4f} mV between the gain points at cal_g {state}, "
+                             f"not {1e3 * STEP:g} mV, see {log}")
+    gain = gain_at_code(values["out_low_minus"], values["out_low_plus"],
+                        values["out_high_minus"], values["out_high_plus"], code)
+
     print(f"offset_before_mv = {offset_before_trim(offset_low, offset_high):.6g}")
     print(f"offset_after_mv = {offset_after:.6g}")
     print(f"code = {code}")
     print(f"trimmed_ok = {int(abs(offset_after) <= window_mv)}")
+    print(f"gain_at_code = {gain:.6g}")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,6 @@
 gavota trimsweep: follower at vdd/2 into 40 pF, code stepped 8, 9 to 15, 7 to 0, stream running
 
+.param maxstep={vdd > 0.425 ? 10n : 50n}
 .include $ROOT/spice/gavota_ota.sp
 .include $ROOT/spice/gavota.sp
 
@@ -39,8 +40,9 @@ csrc in 0 1p
 xdut in out stream vdd vddh 0 gavota
 .include $ROOT/benches/load.inc
 
-* Steps of 50 ns at most, because longer ones stop the Newton solver in the subthreshold nodes
-.tran 1u 9.5m 0 50n
+* Steps of 50 ns at most, and of 10 ns at the fast corner (vdd above 0.425 V), where caps
+* of 30 and 40 ns let ngspice stop with timestep too small
+.tran 1u 9.5m 0 {maxstep}
 .control
 save v(in) v(out)
 run

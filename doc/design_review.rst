@@ -2,8 +2,10 @@ Design review
 =============
 
 The plan was reviewed before design work, and a second review of the plan added three
-cases (R1 to R3). The table keeps each finding with its failing case, severity, fix and the
-run that covers it. Runs named here are benches of signoff/gavota.toml on the schematic.
+cases (R1 to R3). The first circuit was then reviewed as netlists and waveforms (CR1 to
+CR9), and the plan revised after it was reviewed again (RV1 to RV4). The tables keep each
+finding with its failing case, severity, fix and the run that covers it. Runs named here
+are benches of signoff/gavota.toml on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -99,3 +101,99 @@ run that covers it. Runs named here are benches of signoff/gavota.toml on the sc
        output lies within 10 mV of the input and vcmp is 20 mV or more off both rails.
        Otherwise it reports the whole run as not settled.
      - startup bench at every corner, and the cm_taps fault.
+
+Review of the first circuit and of the revised plan
+---------------------------------------------------
+
+Figures in the fix column come from single bench runs on the schematic (doc/failures.rst
+names the variants); the runs in the last column give the current figures in CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 34 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CR1
+     - At ff the diode averager passes the slot rate: output ripple 10.6 mV pp, step
+       settle error 5.3 mV.
+     - serious
+     - A fixed rppd and cap_cmim pole (7.4 MOhm, 0.75 pF) between each diode and its
+       mirror gates. Ripple at ff, code 8: 1.19 mV pp.
+     - offset bench (ripple_pp_mv) and step bench at every corner.
+   * - CR2
+     - At ss the bandwidth is 623 Hz, set by the rising edges of out and vcmp.
+     - serious
+     - MPout 1/0.5 and MPcmp 0.25/1 (MNout as before). Bandwidth at ss 1718 Hz on a
+       variant with these drivers; stronger drivers put the step overshoot near 20 %.
+     - bandwidth bench at every corner; power row at tt.
+   * - CR3
+     - The gain is 1.167 at code 0 and 0.863 at code 15 at tt.
+     - serious
+     - Open. The halves are balanced (CR5), which centres the trim, but the gain at the
+       end codes is not addressed. See doc/failures.rst.
+     - gain bench at every corner (gain_code0, gain_code15), trim bench (gain_at_code),
+       make thd-codes at tt.
+   * - CR4
+     - The unit trips 25 mV below vdd/2 at tt.
+     - serious
+     - Open. Units that trip at vdd/2 at tt moved the ff trip point 47 mV above vdd/2
+       and put vcmp at the rail (doc/failures.rst).
+     - power row at tt; the DC input sweep is not made yet.
+   * - CR5
+     - The trim curve bows: code 8 sits 2.7 mV from the interpolation, and span_high
+       misses by 0.2 mV.
+     - serious
+     - Mirror ratios 3/5 and 3/4 balance the halves. Trimsweep at tt: 19.35, 15.59 and
+       2.61 mV on a variant.
+     - trimsweep and trim benches at tt.
+   * - CR6
+     - cal_g edges kick in by 1.5 mV pp at tt and 2.6 mV pp at ff.
+     - minor
+     - Half-size dummy switches on cal_gb: 0.84 mV pp at tt and 2.2 mV pp at ff, still
+       above the 0.5 mV line.
+     - offset bench prints in_ripple_pp_mv at every corner.
+   * - CR7
+     - The step bench tests a rising edge only.
+     - minor
+     - A rising and then a falling step in one deck, judged on the worse edge.
+     - step bench at every corner.
+   * - CR8
+     - Every ff run stops with timestep too small.
+     - serious
+     - A 10 ns step cap at ff; caps of 30 ns and more stopped, whatever the options
+       (doc/failures.rst).
+     - every bench at ff_70c_450mv.
+   * - CR9
+     - CI took 2150 s with no ff value.
+     - minor
+     - Shorter settling at ss, shorter tone, trim, trimsweep and start-up runs.
+     - doc/cpu_time.rst, with the wall time of the whole .ci/run.
+   * - RV1
+     - A constant calibration current is no offset trim: the trim fades across the
+       swing.
+     - serious
+     - The calibration halves keep their inp and vcmp devices, so the trim current
+       follows both inputs. The ratio law did not hold in simulation, and the end-code
+       gain stays open with CR3.
+     - gain bench at every corner.
+   * - RV2
+     - Codes 1 and 15 repeat every 32 us and need a longer average than code 8.
+     - serious
+     - The fixed pole of CR1. Only code 8 is run in CI.
+     - offset bench at code 8 at every corner. Codes 1 and 15 at ff are not run yet.
+   * - RV3
+     - A diode averager's time constant spans too far for one fixed window.
+     - serious
+     - Diode pole plus fixed pole, with the two capacitors together at 1.35 pF, so the
+       slow corner settles as before (start-up at ss 0.59 ms on the built averager).
+     - start-up and offset benches at ss.
+   * - RV4
+     - a_p carries the mirror drains and a_n none, so the branch delays differ.
+     - minor
+     - Six matching drains on a_n, held off, in cal_filter. The output-stage power is not
+       printed yet, because no bench-side probe gave a trustworthy figure.
+     - offset bench at tt (ota_power_nw).

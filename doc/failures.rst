@@ -1,9 +1,11 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first transistor-level buffer was brought up at
-tt_27c_400mv, with its cause and the fix that went into the design or the testbenches.
-Figures come from ngspice runs of the schematic.
+Each entry is a failure met while the buffer was brought up, first at tt_27c_400mv and
+then at ss_0c_350mv and ff_70c_450mv, with its cause and the fix that went into the design
+or the testbenches. Figures come from ngspice runs of the schematic, one bench at one
+corner, unless an entry says otherwise. Variants that were only simulated are named by
+what they changed.
 
 Trim filter on a_p gave the comparator memory
 ---------------------------------------------
@@ -85,4 +87,155 @@ code 15. The unit inverter trips near 0.17 V, so vcmp settles about 60 mV below 
 The in device and the vcmp device of a calibration half then carry unequal currents, and
 their changes with the signal do not cancel as they would at vdd/2. At code 8 the two halves
 mostly cancel each other. The fix is a unit inverter that trips at vdd/2 (a longer nMOS),
-which is not made yet. It is listed in signoff/pending.
+which is not made yet (see "Unit inverter centred on vdd/2"). It is listed in
+signoff/pending.
+
+The fast corner stopped at the 50 ns step cap
+---------------------------------------------
+
+At ff_70c_450mv the offset deck stopped with "timestep too small" at node in or a_p, at
+0.16 to 1.7 ms, under every option set we tried with the 50 ns cap: trapezoidal (xmu 0.3)
+and gear at reltol 1e-3, gear with itl4 of 30 and 100, gmin 1e-12, rshunt 1e12, abstol
+1e-14 with vntol 1e-7, and trtol 3. It also stopped with ideal resistors in place of every
+rppd, with the modulator replaced by a pulse source, and with the 10 kOhm source shorted,
+so neither the resistor model nor d_cosim is the cause. Gear at reltol 1e-4 and gear with
+chgtol 1e-16 finished, at 1.5 and 1.8 times the CPU time of the runs that stopped.
+
+In every stopped run the last accepted step was at the 50 ns cap while a_p and a_n crossed
+their trip points together, driven by vcmp. Caps of 40 and 30 ns still stopped, and caps
+of 20 and 10 ns finished under both integration methods. The decks now cap the step at
+10 ns when vdd is above 0.425 V and keep 50 ns elsewhere, with the project's trapezoidal
+options unchanged. We have no deeper explanation than the step size, so a fast-corner run
+that stops is still read as a design question first.
+
+The averager followed the current at the fast corner
+----------------------------------------------------
+
+The diode averager in cal_filter has a time constant of C n U_T / I, so it is about nine
+times faster at ff than at tt, and the loop followed the 250 kHz slot rate at code 8
+(offset bench at ff: output ripple 10.6 mV pp, first circuit with gear). Larger diode
+capacitors fix ff and slow ss by the same factor, because the current spreads about 270
+times between the corners.
+
+Fix: an rppd and cap_cmim pole between each diode and its mirror gates. The pole is fixed,
+so it filters at ff, where the diode alone averages over a few us, and it does not matter
+at tt and ss, where the diode pole is far slower. Offset bench at ff, output ripple at
+code 8:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Averager
+     - Ripple (mV pp)
+   * - diode only, 1.35 pF
+     - 10.6
+   * - diode 1.35 pF, then 2.5 MOhm and 2 pF
+     - 1.11
+   * - diode 4 pF, then 2.5 MOhm and 2 pF
+     - 0.55
+   * - diode 0.6 pF, then 7.4 MOhm and 0.75 pF (built)
+     - 1.19
+
+The pole averages the logarithm of the diode current at ff, which shows up as offset at
+code 8 (-2.3 mV at ff with the built sizes) and not as gain.
+
+A large pole capacitor stalled the slow corner
+----------------------------------------------
+
+With 2.5 MOhm and 4 pF after a 1.35 pF diode capacitor, the offset bench at ss_0c_350mv
+did not settle in 6.5 ms (output still 6.5 mV from the input and moving). The benches start
+from the operating point with cal_g low, where the pull-down half is off and its diode node
+sits at vdd. The half then charges the diode capacitor and the pole capacitor, which act
+in parallel at ss, with about 0.2 nA (60 mV in 1.6 ms). A smaller diode capacitor alone
+did not help (offset still 4.5 mV).
+
+Fix: the diode and pole capacitors together stay near the 1.35 pF of the first circuit
+(0.6 and 0.75 pF), and the pole gets its time constant from a longer rppd (7.4 MOhm, about
+15 mm at 0.5 um). The start-up bench at ss then settles in 0.59 ms. The two resistors take
+about 7,400 um2 of drawn poly each, which puts cal_filter over the plan's area line.
+
+Trim halves out of balance
+--------------------------
+
+The trimsweep at tt gave code 0 at +21.5 mV and code 15 at -15.2 mV, with steps of 2.9 mV
+near code 4 and 1.9 mV near code 14, and missed span_high (14.8 mV). The pull-up half,
+through the nMOS mirror, was about 27 % stronger than the pull-down half.
+
+Fix: the mirror ratios are 3/5 on the nMOS side and 3/4 on the pMOS side, against 2/3 on
+both before. Trimsweep at tt (variant with the built averager but larger capacitors):
+span_low 19.35 mV, span_high 15.59 mV, step_max 2.61 mV, with code 8 at -2.6 mV.
+
+The slow corner was slew-limited
+--------------------------------
+
+At ss_0c_350mv the bandwidth was 623 Hz. An operating-point run of each driver into vdd/2
+gave MPout 4.2 nA and MPcmp 0.86 nA, so the rising edges of the output and of vcmp were the
+limits (95 V/s and 230 V/s, against 600 V/s in the plan). The pMOS drivers lose far more
+than the nMOS ones at ss, where the pMOS to nMOS strength ratio is 0.26 against 1.45 at tt.
+
+Fix, first try: MPout 2/0.5 (27 nA at ss), MNout 0.15/10 (24 nA) and MPcmp 0.25/1 (about
+2.5 nA). The bandwidth at ss rose to 2435 Hz, but the step overshoot reached 14.4 % at tt
+and 17.9 % at ss, against the 20 % row.
+
+The overshoot at tt is not slew times delay alone. The output follows the input step within
+a few us and then relaxes by the code-8 offset (about 2.5 mV) over some 50 us, because the
+calibration halves see in and vcmp and their averaged current needs the averager's time to
+follow the new levels. So the drive was brought back as far as the bandwidth allows.
+
+Fix: MPout 1/0.5 (15 nA at ss), MNout 0.15/20 (16 nA, as in the first circuit) and MPcmp
+0.25/1. Bandwidth at ss 1718 Hz, step overshoot 12.8 % at tt (rising edge) and 8.3 % at ss
+(falling edge), from single bench runs of that variant.
+
+cal_g edges kicked the input node
+---------------------------------
+
+Each cal_g edge moved in by 1.2 mV pp at tt and 2.6 mV pp at ff (offset bench,
+in_ripple_pp_mv), against 0.5 mV in the plan. The switch charge lands on cps and cns and
+reaches in through the gate-drain capacitance of the calibration devices.
+
+Fix, partial: half-size dummy switches on cps and cns, driven by cal_gb from the first
+inverter of cal_driver, take back part of that charge. in_ripple_pp_mv fell to 0.84 mV at
+tt and 2.2 mV at ff, so the budget is still missed.
+
+Unit inverter centred on vdd/2
+------------------------------
+
+A DC sweep of the unit inverter (pMOS 2.4/2, nMOS 0.15/20) gave trip points of 0.150,
+0.175 and 0.237 V at ss, tt and ff. Moving the tt trip to vdd/2 needs the pMOS about four
+times stronger than the nMOS than now, and every way we tried moved the ff trip point by
+about twice as much as the tt one, because the pMOS gains most at ff:
+
+.. list-table::
+   :header-rows: 1
+
+   * - nMOS
+     - pMOS
+     - ss (V)
+     - tt (V)
+     - ff (V)
+   * - 0.15/20
+     - 2.4/2
+     - 0.150
+     - 0.175
+     - 0.237
+   * - 0.15/40
+     - 4.8/2
+     - 0.162
+     - 0.196
+     - 0.272
+   * - 0.15/20
+     - 9.6/2
+     - 0.169
+     - 0.199
+     - 0.272
+   * - 0.15/20
+     - 4/1
+     - 0.164
+     - 0.194
+     - 0.265
+
+With nMOS 0.15/40 and pMOS 4.8/2 the OTA power at tt fell from 27.6 to 23.9 nW (offset
+bench), but at ff vcmp sat at 0.435 V, 15 mV from the rail, and with the RC averager added
+vcmp reached the rail and the output drifted away from the input. The unit stays as it was,
+so vcmp still settles about 2 (V_in - V_T) from the input and the summing pair carries more
+than the unit current at tt. This is listed in signoff/pending.

@@ -1,13 +1,13 @@
 * gavota_ota: DB-OTA with DDPM offset trim, built from the seven leaf cells
 
 .subckt gavota_ota inp inn out stream vdd vddh vss
-xcore inp inn vcmp a_p a_n cal_up cal_dn cal_g vdd vss gavota_core
-xfilter cal_up cal_dn a_p vdd vss cal_filter
+xcore inp inn vcmp a_p a_n cal_up cal_dn cal_g cal_gb vdd vss gavota_core
+xfilter cal_up cal_dn a_p a_n vdd vss cal_filter
 xsum vcmp a_p a_n vdd vss sum_network
 xchain a_p a_n x_p x_n x_pb x_nb vdd vss dm_chain
 xcm x_p x_n vcmp vdd vss cm_extractor
 xout x_p x_nb out vdd vss output_stage
-xdriver stream cal_g vddh vss cal_driver
+xdriver stream cal_g cal_gb vddh vss cal_driver
 
 * WIRE LOAD ESTIMATES
 * Nets between leaves, about 10 um of metal each, until the core is drawn
@@ -17,6 +17,7 @@ cw_vcmp vcmp vss 3f
 cw_cal_up cal_up vss 2f
 cw_cal_dn cal_dn vss 2f
 cw_cal_g cal_g vss 3f
+cw_cal_gb cal_gb vss 3f
 cw_x_p x_p vss 2f
 cw_x_n x_n vss 2f
 cw_x_pb x_pb vss 2f

@@ -4,93 +4,150 @@ K {}
 V {}
 S {}
 E {}
-T {pMOS diode, three fingers: takes the pull-down
-half current, averaged on CP} -160 -380 0 0 0.3 0.3 {}
-T {two-finger mirror sources into a_p} 640 -350 0 0 0.3 0.3 {}
-T {nMOS diode, three fingers: takes the pull-up
-half current, averaged on CN} -160 330 0 0 0.3 0.3 {}
-T {two-finger mirror sinks 2/3 of the average
-from a_p (sets the 41 mV span)} 640 330 0 0 0.3 0.3 {}
-N -160 -300 980 -300 {lab=vdd}
-N -160 -140 880 -140 {lab=cal_dn}
-N -120 -270 -120 -300 {lab=vdd}
-N -120 -210 -120 -140 {lab=cal_dn}
-N 20 -300 20 -270 {lab=vdd}
-N 20 -240 60 -240 {lab=vdd}
-N 60 -240 60 -300 {lab=vdd}
-N 20 -210 20 -140 {lab=cal_dn}
-N -20 -240 -20 -140 {lab=cal_dn}
-N 220 -300 220 -270 {lab=vdd}
-N 220 -240 260 -240 {lab=vdd}
-N 260 -240 260 -300 {lab=vdd}
-N 220 -210 220 -140 {lab=cal_dn}
-N 180 -240 180 -140 {lab=cal_dn}
-N 420 -300 420 -270 {lab=vdd}
-N 420 -240 460 -240 {lab=vdd}
-N 460 -240 460 -300 {lab=vdd}
-N 420 -210 420 -140 {lab=cal_dn}
-N 380 -240 380 -140 {lab=cal_dn}
-N 720 -300 720 -270 {lab=vdd}
-N 720 -240 760 -240 {lab=vdd}
-N 760 -240 760 -300 {lab=vdd}
-N 680 -240 680 -140 {lab=cal_dn}
-N 720 -210 720 -190 {lab=a_p}
-N 920 -300 920 -270 {lab=vdd}
-N 920 -240 960 -240 {lab=vdd}
-N 960 -240 960 -300 {lab=vdd}
-N 880 -240 880 -140 {lab=cal_dn}
-N 920 -210 920 -190 {lab=a_p}
-N -160 300 980 300 {lab=vss}
-N -160 140 880 140 {lab=cal_up}
-N -120 270 -120 300 {lab=vss}
-N -120 210 -120 140 {lab=cal_up}
-N 20 300 20 270 {lab=vss}
-N 20 240 60 240 {lab=vss}
-N 60 240 60 300 {lab=vss}
-N 20 210 20 140 {lab=cal_up}
-N -20 240 -20 140 {lab=cal_up}
-N 220 300 220 270 {lab=vss}
-N 220 240 260 240 {lab=vss}
-N 260 240 260 300 {lab=vss}
-N 220 210 220 140 {lab=cal_up}
-N 180 240 180 140 {lab=cal_up}
-N 420 300 420 270 {lab=vss}
-N 420 240 460 240 {lab=vss}
-N 460 240 460 300 {lab=vss}
-N 420 210 420 140 {lab=cal_up}
-N 380 240 380 140 {lab=cal_up}
-N 720 300 720 270 {lab=vss}
-N 720 240 760 240 {lab=vss}
-N 760 240 760 300 {lab=vss}
-N 680 240 680 140 {lab=cal_up}
-N 720 210 720 190 {lab=a_p}
-N 920 300 920 270 {lab=vss}
-N 920 240 960 240 {lab=vss}
-N 960 240 960 300 {lab=vss}
-N 880 240 880 140 {lab=cal_up}
-N 920 210 920 190 {lab=a_p}
+T {pMOS diode, four fingers: takes the
+pull-down half current, averaged on CP;
+CP and CP2 together stay near 1.35 pF,
+so the slow corner settles as fast as
+with the diode alone} -140 -400 0 0 0.3 0.3 {}
+T {RC pole of about 5.5 us (7.4 MOhm, 0.75 pF)
+between the diode and the mirror gates: it
+holds the slot ripple down at ff, where the
+diode alone averages over only a few us} 780 -440 0 0 0.3 0.3 {}
+T {three-finger mirror sources 3/4 of the
+average into a_p} 1180 -360 0 0 0.3 0.3 {}
+T {the same drains on a_n, held off,
+so that both branches see one load} 1780 -360 0 0 0.3 0.3 {}
+T {nMOS diode, five fingers: takes the
+pull-up half current, averaged on CN} -140 330 0 0 0.3 0.3 {}
+T {three-finger mirror sinks 3/5 of the average
+from a_p; 3/5 against 3/4 balances the halves
+so that the trim is odd about code 8} 1380 330 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -420 -30 0 0 {name=p1 lab=cal_up}
 C {devices/ipin.sym} -420 0 0 0 {name=p2 lab=cal_dn}
 C {devices/opin.sym} -360 -30 0 0 {name=p3 lab=a_p}
-C {devices/iopin.sym} -360 0 0 0 {name=p4 lab=vdd}
-C {devices/iopin.sym} -360 30 0 0 {name=p5 lab=vss}
-C {devices/lab_pin.sym} -160 -300 0 0 {name=l1 lab=vdd}
-C {devices/lab_pin.sym} -160 -140 0 0 {name=l2 lab=cal_dn}
-C {sg13g2_pr/cap_cmim.sym} -120 -240 2 1 {name=CP model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {devices/opin.sym} -360 0 0 0 {name=p4 lab=a_n}
+C {devices/iopin.sym} -360 30 0 0 {name=p5 lab=vdd}
+C {devices/iopin.sym} -360 60 0 0 {name=p6 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} -120 -240 0 0 {name=CP model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} -120 -270 0 0 {name=l1 lab=cal_dn}
+C {devices/lab_pin.sym} -120 -210 0 0 {name=l2 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -240 0 0 {name=MDP1 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -270 0 1 {name=l3 lab=vdd}
+C {devices/lab_pin.sym} 20 -240 0 1 {name=l4 lab=vdd}
+C {devices/lab_pin.sym} 20 -210 0 1 {name=l5 lab=cal_dn}
+C {devices/lab_pin.sym} -20 -240 0 0 {name=l6 lab=cal_dn}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -240 0 0 {name=MDP2 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 220 -270 0 1 {name=l7 lab=vdd}
+C {devices/lab_pin.sym} 220 -240 0 1 {name=l8 lab=vdd}
+C {devices/lab_pin.sym} 220 -210 0 1 {name=l9 lab=cal_dn}
+C {devices/lab_pin.sym} 180 -240 0 0 {name=l10 lab=cal_dn}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -240 0 0 {name=MDP3 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -240 0 0 {name=MP1 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 720 -190 0 1 {name=l3 lab=a_p}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -240 0 0 {name=MP2 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 920 -190 0 1 {name=l4 lab=a_p}
-C {devices/lab_pin.sym} -160 300 0 0 {name=l5 lab=vss}
-C {devices/lab_pin.sym} -160 140 0 0 {name=l6 lab=cal_up}
-C {sg13g2_pr/cap_cmim.sym} -120 240 0 0 {name=CN model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 420 -270 0 1 {name=l11 lab=vdd}
+C {devices/lab_pin.sym} 420 -240 0 1 {name=l12 lab=vdd}
+C {devices/lab_pin.sym} 420 -210 0 1 {name=l13 lab=cal_dn}
+C {devices/lab_pin.sym} 380 -240 0 0 {name=l14 lab=cal_dn}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -240 0 0 {name=MDP4 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 -270 0 1 {name=l15 lab=vdd}
+C {devices/lab_pin.sym} 620 -240 0 1 {name=l16 lab=vdd}
+C {devices/lab_pin.sym} 620 -210 0 1 {name=l17 lab=cal_dn}
+C {devices/lab_pin.sym} 580 -240 0 0 {name=l18 lab=cal_dn}
+C {sg13g2_pr/rppd.sym} 820 -240 0 0 {name=RP w=0.5u l=245u model=rppd body=vss spiceprefix=X b=59 m=1}
+C {devices/lab_pin.sym} 820 -270 0 0 {name=l19 lab=cal_dn}
+C {devices/lab_pin.sym} 820 -210 0 0 {name=l20 lab=gp}
+C {sg13g2_pr/cap_cmim.sym} 1000 -240 0 0 {name=CP2 model=cap_cmim w=22.4u l=22.4u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 -270 0 0 {name=l21 lab=gp}
+C {devices/lab_pin.sym} 1000 -210 0 0 {name=l22 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -240 0 0 {name=MP1 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -270 0 1 {name=l23 lab=vdd}
+C {devices/lab_pin.sym} 1220 -240 0 1 {name=l24 lab=vdd}
+C {devices/lab_pin.sym} 1220 -210 0 1 {name=l25 lab=a_p}
+C {devices/lab_pin.sym} 1180 -240 0 0 {name=l26 lab=gp}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -240 0 0 {name=MP2 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1420 -270 0 1 {name=l27 lab=vdd}
+C {devices/lab_pin.sym} 1420 -240 0 1 {name=l28 lab=vdd}
+C {devices/lab_pin.sym} 1420 -210 0 1 {name=l29 lab=a_p}
+C {devices/lab_pin.sym} 1380 -240 0 0 {name=l30 lab=gp}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -240 0 0 {name=MP3 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -270 0 1 {name=l31 lab=vdd}
+C {devices/lab_pin.sym} 1620 -240 0 1 {name=l32 lab=vdd}
+C {devices/lab_pin.sym} 1620 -210 0 1 {name=l33 lab=a_p}
+C {devices/lab_pin.sym} 1580 -240 0 0 {name=l34 lab=gp}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -240 0 0 {name=MPA1 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1820 -270 0 1 {name=l35 lab=vdd}
+C {devices/lab_pin.sym} 1820 -240 0 1 {name=l36 lab=vdd}
+C {devices/lab_pin.sym} 1820 -210 0 1 {name=l37 lab=a_n}
+C {devices/lab_pin.sym} 1780 -240 0 0 {name=l38 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -240 0 0 {name=MPA2 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2020 -270 0 1 {name=l39 lab=vdd}
+C {devices/lab_pin.sym} 2020 -240 0 1 {name=l40 lab=vdd}
+C {devices/lab_pin.sym} 2020 -210 0 1 {name=l41 lab=a_n}
+C {devices/lab_pin.sym} 1980 -240 0 0 {name=l42 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -240 0 0 {name=MPA3 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2220 -270 0 1 {name=l43 lab=vdd}
+C {devices/lab_pin.sym} 2220 -240 0 1 {name=l44 lab=vdd}
+C {devices/lab_pin.sym} 2220 -210 0 1 {name=l45 lab=a_n}
+C {devices/lab_pin.sym} 2180 -240 0 0 {name=l46 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} -120 240 0 0 {name=CN model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} -120 210 0 0 {name=l47 lab=cal_up}
+C {devices/lab_pin.sym} -120 270 0 0 {name=l48 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 240 0 0 {name=MDN1 l=4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 210 0 1 {name=l49 lab=cal_up}
+C {devices/lab_pin.sym} 20 240 0 1 {name=l50 lab=vss}
+C {devices/lab_pin.sym} 20 270 0 1 {name=l51 lab=vss}
+C {devices/lab_pin.sym} -20 240 0 0 {name=l52 lab=cal_up}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 240 0 0 {name=MDN2 l=4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 220 210 0 1 {name=l53 lab=cal_up}
+C {devices/lab_pin.sym} 220 240 0 1 {name=l54 lab=vss}
+C {devices/lab_pin.sym} 220 270 0 1 {name=l55 lab=vss}
+C {devices/lab_pin.sym} 180 240 0 0 {name=l56 lab=cal_up}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 240 0 0 {name=MDN3 l=4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 240 0 0 {name=MN1 l=4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 720 190 0 1 {name=l7 lab=a_p}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 240 0 0 {name=MN2 l=4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 920 190 0 1 {name=l8 lab=a_p}
+C {devices/lab_pin.sym} 420 210 0 1 {name=l57 lab=cal_up}
+C {devices/lab_pin.sym} 420 240 0 1 {name=l58 lab=vss}
+C {devices/lab_pin.sym} 420 270 0 1 {name=l59 lab=vss}
+C {devices/lab_pin.sym} 380 240 0 0 {name=l60 lab=cal_up}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 240 0 0 {name=MDN4 l=4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 210 0 1 {name=l61 lab=cal_up}
+C {devices/lab_pin.sym} 620 240 0 1 {name=l62 lab=vss}
+C {devices/lab_pin.sym} 620 270 0 1 {name=l63 lab=vss}
+C {devices/lab_pin.sym} 580 240 0 0 {name=l64 lab=cal_up}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 240 0 0 {name=MDN5 l=4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 210 0 1 {name=l65 lab=cal_up}
+C {devices/lab_pin.sym} 820 240 0 1 {name=l66 lab=vss}
+C {devices/lab_pin.sym} 820 270 0 1 {name=l67 lab=vss}
+C {devices/lab_pin.sym} 780 240 0 0 {name=l68 lab=cal_up}
+C {sg13g2_pr/rppd.sym} 1020 240 0 0 {name=RN w=0.5u l=245u model=rppd body=vss spiceprefix=X b=59 m=1}
+C {devices/lab_pin.sym} 1020 210 0 0 {name=l69 lab=cal_up}
+C {devices/lab_pin.sym} 1020 270 0 0 {name=l70 lab=gn}
+C {sg13g2_pr/cap_cmim.sym} 1200 240 0 0 {name=CN2 model=cap_cmim w=22.4u l=22.4u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 210 0 0 {name=l71 lab=gn}
+C {devices/lab_pin.sym} 1200 270 0 0 {name=l72 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 240 0 0 {name=MN1 l=4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1420 210 0 1 {name=l73 lab=a_p}
+C {devices/lab_pin.sym} 1420 240 0 1 {name=l74 lab=vss}
+C {devices/lab_pin.sym} 1420 270 0 1 {name=l75 lab=vss}
+C {devices/lab_pin.sym} 1380 240 0 0 {name=l76 lab=gn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 240 0 0 {name=MN2 l=4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1620 210 0 1 {name=l77 lab=a_p}
+C {devices/lab_pin.sym} 1620 240 0 1 {name=l78 lab=vss}
+C {devices/lab_pin.sym} 1620 270 0 1 {name=l79 lab=vss}
+C {devices/lab_pin.sym} 1580 240 0 0 {name=l80 lab=gn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 240 0 0 {name=MN3 l=4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1820 210 0 1 {name=l81 lab=a_p}
+C {devices/lab_pin.sym} 1820 240 0 1 {name=l82 lab=vss}
+C {devices/lab_pin.sym} 1820 270 0 1 {name=l83 lab=vss}
+C {devices/lab_pin.sym} 1780 240 0 0 {name=l84 lab=gn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 240 0 0 {name=MNA1 l=4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2020 210 0 1 {name=l85 lab=a_n}
+C {devices/lab_pin.sym} 2020 240 0 1 {name=l86 lab=vss}
+C {devices/lab_pin.sym} 2020 270 0 1 {name=l87 lab=vss}
+C {devices/lab_pin.sym} 1980 240 0 0 {name=l88 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 240 0 0 {name=MNA2 l=4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2220 210 0 1 {name=l89 lab=a_n}
+C {devices/lab_pin.sym} 2220 240 0 1 {name=l90 lab=vss}
+C {devices/lab_pin.sym} 2220 270 0 1 {name=l91 lab=vss}
+C {devices/lab_pin.sym} 2180 240 0 0 {name=l92 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 240 0 0 {name=MNA3 l=4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2420 210 0 1 {name=l93 lab=a_n}
+C {devices/lab_pin.sym} 2420 240 0 1 {name=l94 lab=vss}
+C {devices/lab_pin.sym} 2420 270 0 1 {name=l95 lab=vss}
+C {devices/lab_pin.sym} 2380 240 0 0 {name=l96 lab=vss}

@@ -13,17 +13,20 @@ L 4 100 30 -100 30 {}
 L 4 -100 30 -100 -30 {}
 L 4 -120 -10 -100 -10 {}
 L 4 -120 10 -100 10 {}
-L 4 100 0 120 0 {}
+L 4 100 -10 120 -10 {}
+L 4 100 10 120 10 {}
 L 4 0 -50 0 -30 {}
 L 4 0 30 0 50 {}
 B 5 -122.5 -12.5 -117.5 -7.5 {name=cal_up dir=in}
 B 5 -122.5 7.5 -117.5 12.5 {name=cal_dn dir=in}
-B 5 117.5 -2.5 122.5 2.5 {name=a_p dir=out}
+B 5 117.5 -12.5 122.5 -7.5 {name=a_p dir=out}
+B 5 117.5 7.5 122.5 12.5 {name=a_n dir=out}
 B 5 -2.5 -52.5 2.5 -47.5 {name=vdd dir=inout}
 B 5 -2.5 47.5 2.5 52.5 {name=vss dir=inout}
 T {cal_up} -95 -16 0 0 0.2 0.2 {}
 T {cal_dn} -95 4 0 0 0.2 0.2 {}
-T {a_p} 95 -6 0 1 0.2 0.2 {}
+T {a_p} 95 -16 0 1 0.2 0.2 {}
+T {a_n} 95 4 0 1 0.2 0.2 {}
 T {vdd} 5 -28 0 0 0.2 0.2 {}
 T {vss} 5 16 0 0 0.2 0.2 {}
 T {@name} -100 -50 0 0 0.25 0.25 {}

@@ -9,6 +9,8 @@ T {NOR and inverter: the OR drives MPCMP, active low} 640 -260 0 0 0.3 0.3 {}
 T {weak pumps keep the vcmp ripple
 near 20 mV pp at tt, rppd limits
 the fast corner} 100 480 0 1 0.3 0.3 {}
+T {MPCMP 0.25/1: about 2.5 nA at ss_0c_350mv,
+for 600 V/s on C_CMP; MNCMP is stronger there} 260 360 0 0 0.3 0.3 {}
 T {C_CMP} 500 545 0 0 0.3 0.3 {}
 T {wire load
 estimate} 110 92 0 0 0.25 0.25 {}
@@ -150,7 +152,7 @@ C {sg13g2_pr/rppd.sym} 220 340 0 0 {name=RPCMP w=0.5u l=400u model=rppd body=vss
 C {devices/lab_wire.sym} 300 390 0 0 {name=l21 lab=spcmp}
 C {devices/capa.sym} 360 420 0 0 {name=CW_SPCMP m=1 value=1f}
 C {devices/lab_pin.sym} 360 450 0 1 {name=l22 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 440 0 0 {name=MPCMP l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 440 0 0 {name=MPCMP l=1u w=0.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 140 440 0 0 {name=l23 lab=gup}
 C {devices/lab_pin.sym} 260 440 0 1 {name=l24 lab=vdd}
 C {devices/lab_pin.sym} 480 520 0 1 {name=l25 lab=vcmp}

@@ -128,6 +128,7 @@ C {devices/opin.sym} 100 -390 0 0 {name=p5 lab=a_n}
 C {devices/opin.sym} 100 -360 0 0 {name=p6 lab=cal_up}
 C {devices/opin.sym} 100 -330 0 0 {name=p7 lab=cal_dn}
 C {devices/ipin.sym} -80 -330 0 0 {name=p8 lab=cal_g}
+C {devices/ipin.sym} -80 -300 0 0 {name=p11 lab=cal_gb}
 C {devices/iopin.sym} 100 -300 0 0 {name=p9 lab=vdd}
 C {devices/iopin.sym} 100 -270 0 0 {name=p10 lab=vss}
 C {devices/lab_pin.sym} -80 -100 0 0 {name=l1 lab=vdd}
@@ -176,3 +177,17 @@ C {devices/lab_pin.sym} -60 760 0 0 {name=l24 lab=inp}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 760 0 0 {name=MCN2 l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 140 760 0 0 {name=l25 lab=vcmp}
 C {devices/lab_pin.sym} -80 820 0 0 {name=l26 lab=vss}
+T {half-size dummy switch on cal_gb: takes back
+the charge that each cal_g edge puts on cps,
+which reached in through the calibration devices} 560 400 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 480 0 0 {name=MDSWP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 450 0 1 {name=l901 lab=cps}
+C {devices/lab_pin.sym} 620 480 0 1 {name=l902 lab=vdd}
+C {devices/lab_pin.sym} 620 510 0 1 {name=l903 lab=cps}
+C {devices/lab_pin.sym} 580 480 0 0 {name=l904 lab=cal_gb}
+T {half-size dummy switch on cal_gb} 560 600 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 640 0 0 {name=MDSWN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 610 0 1 {name=l905 lab=cns}
+C {devices/lab_pin.sym} 620 640 0 1 {name=l906 lab=vss}
+C {devices/lab_pin.sym} 620 670 0 1 {name=l907 lab=cns}
+C {devices/lab_pin.sym} 580 640 0 0 {name=l908 lab=cal_gb}

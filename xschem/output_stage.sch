@@ -8,6 +8,8 @@ T {MPOUT gate: NAND(x_p, x_nb), low only in (1, 0)} -100 -260 0 0 0.3 0.3 {}
 T {MNOUT gate: NOR(x_p, x_nb), high only in (0, 1)} 440 -260 0 0 0.3 0.3 {}
 T {rppd source degeneration limits
 the slew at ff and costs little at ss} 100 480 0 1 0.3 0.3 {}
+T {MPOUT 1/0.5: about 15 nA at ss_0c_350mv, 340 V/s
+into 44 pF; wider put the step overshoot near 20 %} 260 360 0 0 0.3 0.3 {}
 T {wire load
 estimate} 110 92 0 0 0.25 0.25 {}
 T {wire load
@@ -116,7 +118,7 @@ C {sg13g2_pr/rppd.sym} 220 340 0 0 {name=RSP w=0.5u l=400u model=rppd body=vss s
 C {devices/lab_wire.sym} 300 390 0 0 {name=l19 lab=sp}
 C {devices/capa.sym} 360 420 0 0 {name=CW_SP m=1 value=1f}
 C {devices/lab_pin.sym} 360 450 0 1 {name=l20 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 440 0 0 {name=MPOUT l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 440 0 0 {name=MPOUT l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 140 440 0 0 {name=l21 lab=pg}
 C {devices/lab_pin.sym} 260 440 0 1 {name=l22 lab=vdd}
 C {devices/lab_pin.sym} 400 520 0 1 {name=l23 lab=out}

@@ -83,11 +83,28 @@ clears the output register) and code[3:0], and the output stream.
 
 ## Use
 
-`make` builds the leaf netlists from xschem/ into build/xschem/ and the Icarus module for
-ngspice's d_cosim into build/cosim/. `make sim` runs the follower at typical and writes
-build/sim/follower_tt.png. `make check` runs the tests and `signoff run` on every
-configuration in signoff/, then prints signoff/pending. `make check` is the test command of
-this project and the body of .ci/run.
+With the tools below on the path and $PDK_ROOT set, two commands set up a fresh clone and
+run it:
+
+```
+make sim
+make check
+```
+
+`make sim` builds the leaf netlists from xschem/ into build/xschem/ and the Icarus module for
+ngspice's d_cosim into build/cosim/, installs the Python packages, runs the follower at
+typical and writes build/sim/follower_tt.png. `make check` runs the tests (`make test` alone
+runs only pytest) and `signoff run` on every configuration in signoff/, then prints
+signoff/pending. It is the test command of this project and the body of .ci/run. Both install
+requirements.txt and the gavota package (in place, without dependencies) once into the Python
+that `PYTHON` names (python3 by default), and build/python.stamp records it. Delete the stamp
+to install again. signoff runs the post scripts with `python3`, so `PYTHON` must be that
+interpreter.
+
+`make thd-codes` runs the THD bench at typical with codes 0 and 15 (about 15 minutes each,
+two at a time with -j2) and writes their thd_pct and gain into build/thd_codes.txt.
+`make gain-corners` runs the static gain bench at every corner into build/gain_corners.txt,
+because signoff leaves out a bench that no row reads.
 
 ## Tools
 
