@@ -24,14 +24,16 @@ xdut in out stream vdd vddh 0 gavota
 
 * Each point is a 0.6 ms transient from the operating point, averaged over its last third,
 * because some operating points latch with the output near 0.1 V and the loop leaves that
-* state within tens of us. The points go to gain_points.txt for gain_post.py, not to the
-* log, so they are no figures
+* state within tens of us. gain_post.py reads the points from gain_points.txt. meas
+* also writes them to the log, where signoff prints them as figures. The step is capped
+* at 10 ns at every corner, because the fast corner stops with longer steps and .control
+* lines take no parameters.
 .control
 set numdgt=10
 save v(in) v(out) v(stream)
 
 * CAL_G LOW
-tran 1u 0.6m 0 50n
+tran 1u 0.6m 0 10n
 meas tran in_low_mid avg v(in) from=0.4m to=0.6m
 meas tran out_low_mid avg v(out) from=0.4m to=0.6m
 meas tran stream_low_mid avg v(stream) from=0.4m to=0.6m
@@ -39,7 +41,7 @@ print in_low_mid out_low_mid stream_low_mid > gain_points.txt
 
 alterparam delta = -20m
 reset
-tran 1u 0.6m 0 50n
+tran 1u 0.6m 0 10n
 meas tran in_low_minus avg v(in) from=0.4m to=0.6m
 meas tran out_low_minus avg v(out) from=0.4m to=0.6m
 meas tran stream_low_minus avg v(stream) from=0.4m to=0.6m
@@ -47,7 +49,7 @@ print in_low_minus out_low_minus stream_low_minus >> gain_points.txt
 
 alterparam delta = 20m
 reset
-tran 1u 0.6m 0 50n
+tran 1u 0.6m 0 10n
 meas tran in_low_plus avg v(in) from=0.4m to=0.6m
 meas tran out_low_plus avg v(out) from=0.4m to=0.6m
 meas tran stream_low_plus avg v(stream) from=0.4m to=0.6m
@@ -56,7 +58,7 @@ print in_low_plus out_low_plus stream_low_plus >> gain_points.txt
 * CAL_G HIGH
 alterparam stream_level = 1
 reset
-tran 1u 0.6m 0 50n
+tran 1u 0.6m 0 10n
 meas tran in_high_plus avg v(in) from=0.4m to=0.6m
 meas tran out_high_plus avg v(out) from=0.4m to=0.6m
 meas tran stream_high_plus avg v(stream) from=0.4m to=0.6m
@@ -64,7 +66,7 @@ print in_high_plus out_high_plus stream_high_plus >> gain_points.txt
 
 alterparam delta = 0
 reset
-tran 1u 0.6m 0 50n
+tran 1u 0.6m 0 10n
 meas tran in_high_mid avg v(in) from=0.4m to=0.6m
 meas tran out_high_mid avg v(out) from=0.4m to=0.6m
 meas tran stream_high_mid avg v(stream) from=0.4m to=0.6m
@@ -72,7 +74,7 @@ print in_high_mid out_high_mid stream_high_mid >> gain_points.txt
 
 alterparam delta = -20m
 reset
-tran 1u 0.6m 0 50n
+tran 1u 0.6m 0 10n
 meas tran in_high_minus avg v(in) from=0.4m to=0.6m
 meas tran out_high_minus avg v(out) from=0.4m to=0.6m
 meas tran stream_high_minus avg v(stream) from=0.4m to=0.6m

@@ -239,3 +239,17 @@ bench), but at ff vcmp sat at 0.435 V, 15 mV from the rail, and with the RC aver
 vcmp reached the rail and the output drifted away from the input. The unit stays as it was,
 so vcmp still settles about 2 (V_in - V_T) from the input and the summing pair carries more
 than the unit current at tt. This is listed in signoff/pending.
+
+Static operating points latched in the trim bench
+-------------------------------------------------
+
+In the first whole run on the revised circuit, 17 of 20 seeds were trimmed (offset_trimmed
+0.85). The three others had static offsets of -32, -54 and -100 mV and a gain of 0.009 at
+their code: their operating points had latched with the output near 0.1 V whatever the
+input. Mismatch cannot move the offset that far, and a transient from the same operating
+point left that state within 20 us and settled at +17.6 mV for the seed that had read
+-100 mV. A nodeset on the output did not change the operating point.
+
+Fix: the trim bench takes each static state as a 0.1 ms transient from its operating point,
+averaged over the last 40 us, and the gain bench does the same over 0.6 ms. In the next
+run all 20 seeds were trimmed, between -3.25 and -0.55 mV.

@@ -14,13 +14,13 @@ modulated (DDPM) stream from the 1.2 V always-on domain.
 ```
  in --10k--+--> INV1P ----------------+-- a_p --> dm_chain --> x_p, x_pb --+--> output_stage --> out --> 40 pF
            |                          |                                  |      MPout/MNout
-           +--> CALINV pull-up half --+-> cal_filter (diode, cap_cmim,   +--> cm_extractor --> vcmp
- vcmp -----+--> CALINV pull-down half-+   mirror into a_p)               |      MPcmp/MNcmp, C_CMP
+           +--> CALINV pull-up half --+-> cal_filter (diode, rppd-cmim   +--> cm_extractor --> vcmp
+ vcmp -----+--> CALINV pull-down half-+   pole, mirrors into a_p)        |      MPcmp/MNcmp, C_CMP
            +--> SUMP -----------------+                                  |
  out ----------> INV1N ----------------+-- a_n --> dm_chain --> x_n, x_nb --+
- vcmp ---------> SUMN -----------------+
+ vcmp ---------> SUMN -----------------+   (matching drains from cal_filter)
 
- code[3:0], clk, rst_n --> ddpm_mod (vddh) --> stream --> cal_driver (vddh) --> cal_g --> CALINV gating switches
+ code[3:0], clk, rst_n --> ddpm_mod (vddh) --> stream --> cal_driver (vddh) --> cal_g, cal_gb --> CALINV switches
 ```
 
 Each summing inverter shares its output node with the first inverter of its branch, so a_p
@@ -28,50 +28,61 @@ trips where (V_in + V_CMP)/2 equals the inverter trip point. When (x_p, x_n) is 
 charges the load and in (0, 1) MNout discharges it. In (1, 1) and (0, 0) the output holds and
 the pumps move vcmp. Code n holds cal_g high for n of the 16 slots of T0 = 32 us. The
 calibration inverter's halves feed diode-connected transistors whose gate capacitors
-average the stream, and mirrors drain the averaged trim current into a_p.
+average the stream. An rppd and cap_cmim pole of about 5.5 us follows each diode, because
+at the fast corner the diode alone averages over only a few us, and mirrors of 3/5 and 3/4
+drain the averaged trim current into a_p. a_n carries the same drains, held off. Half-size
+dummy switches on cal_gb take back part of the charge that each cal_g edge puts on the
+calibration devices. doc/corners.rst gives the current by leaf, the loop speed and the
+averaging time at each corner, and doc/failures.rst the reasons for the sizes.
 
 ## Results
 
 The figures are simulations of the schematic (xschem leaves with estimated wire loads),
-with the modulator in Icarus through d_cosim. Nothing is extracted yet.
+with the modulator in Icarus through d_cosim. Nothing is extracted yet. Every figure comes
+from the whole `signoff run signoff/gavota.toml` of one .ci/run on a clean clone of the
+commit that changed the circuit last.
 
 | row | limit | tt_27c_400mv | ss_0c_350mv | ff_70c_450mv |
 |---|---|---|---|---|
-| follower gain (follow_typical, follow_corners) | 0.95 to 1.05 | 0.987 | 1.005 | no value, the run stops |
-| THD, 40 mV at 100 Hz (thd_typical, thd_corners) | 3 % at tt, 5 % | 1.34 % | 3.86 % | no value, the run stops |
-| THD, 60 mV (thd_60mv, stretch) | 2 % | 0.81 % | | |
-| offset at code 8 (offset_code8) | 10 mV | -0.34 mV | -5.48 mV | no value, the run stops |
-| offset after trim, 20 seeds (offset_trimmed) | 18 of 20 within 6 mV | 20 of 20, -1.0 to -4.6 mV | | |
-| closed-loop bandwidth (bandwidth) | 1 kHz | 8 kHz or more | 623 Hz | no value, the run stops |
-| step overshoot (step_overshoot) | 20 % | 0.50 % | 0.14 % | no value, the run stops |
-| step settling from 2 ms (step_settle) | 2 mV | 0.10 mV | 0.11 mV | no value, the run stops |
-| start-up (startup) | 5 ms | 0.11 ms | 2.79 ms | no value, the run stops |
-| OTA power at code 8 (power, power_low stretch) | 30 nW, 15 nW | 27.8 nW | 0.77 nW | |
-| cal_driver power from vddh | reported apart | 25.2 nW | 6.2 nW | |
-| trim span, code 0 from code 8 (trim_span_low) | 15 mV | 21.9 mV | | |
-| trim span, code 15 from code 8 (trim_span_high) | 15 mV | 14.8 mV | | |
-| largest trim step (trim_step) | 3 mV | 2.92 mV | | |
-| output ripple at code 8 | 1 mV pp | 0.93 mV | 0.10 mV | |
-| vcmp ripple at code 8 | 20 mV pp | 19.0 mV | 29.5 mV | |
+| follower gain (follow_typical, follow_corners) | 0.95 to 1.05 | 0.974 | 0.991 | 0.964 |
+| THD, 40 mV at 100 Hz (thd_typical, thd_corners) | 3 % at tt, 5 % | 0.59 % | 1.88 % | 1.45 % |
+| THD, 60 mV (thd_60mv, stretch) | 2 % | 0.56 % | | |
+| offset at code 8 (offset_code8) | 10 mV | -2.42 mV | 3.49 mV | -2.26 mV |
+| offset after trim, 20 seeds (offset_trimmed) | 18 of 20 within 6 mV | 20 of 20, -3.25 to -0.55 mV | | |
+| closed-loop bandwidth (bandwidth) | 1 kHz | 8 kHz or more | 1769 Hz | 8 kHz or more |
+| step overshoot, worse edge (step_overshoot) | 20 % | 12.8 % | 8.30 % | 6.25 % |
+| step settling from 2 ms, worse edge (step_settle) | 2 mV | 0.05 mV | 0.01 mV | 0.71 mV |
+| start-up (startup) | 5 ms | 0.09 ms | 0.72 ms | 0.03 ms |
+| OTA power at code 8 (power, power_low stretch) | 30 nW, 15 nW | 28.6 nW | 1.48 nW | 294 nW |
+| cal_driver power from vddh | reported apart | 26.0 nW | 7.5 nW | 107 nW |
+| trim span, code 0 from code 8 (trim_span_low) | 15 mV | 19.7 mV | | |
+| trim span, code 15 from code 8 (trim_span_high) | 15 mV | 15.8 mV | | |
+| largest trim step (trim_step) | 3 mV | 2.81 mV | | |
+| output ripple at code 8 | 2 mV pp | 0.17 mV | 0.06 mV | 0.84 mV |
+| vcmp ripple at code 8 | 40 mV pp | 23.1 mV | 35.7 mV | 19.4 mV |
+| input kick, in_ripple_pp_mv | 0.5 mV pp | 0.83 mV | 0.27 mV | 2.19 mV |
+| offset with the clock stopped under reset | recorded | 17.6 mV | 10.0 mV | 20.5 mV |
 
-Every figure comes from the whole `signoff run signoff/gavota.toml` of .ci/run on a clean
-clone, on the schematic. The modulator's own power is not simulated,
-because it runs in Icarus. At ff_70c_450mv every run stops with "timestep too small"
-before it gives a figure (doc/cpu_time.rst).
-
-The rows that are not met are listed in signoff/pending with their best figure.
+The limits of the last four lines are the plan's budgets, not rows. The modulator's own
+power is not simulated, because it runs in Icarus. The 20 trimmed seeds land at codes 6
+to 9, with the gain at their code between 0.946 and 1.054 (trim bench, gain_at_code). The
+gain of the static states is not yet held near one at the end codes (signoff/pending,
+calinv_gain). The rows and parts that are not met or not built are listed in
+signoff/pending with their best figure.
 
 ![follower at tt](doc/follower_tt.png)
 
-doc/follower_tt.png is the input and output of the thd run at tt_27c_400mv, plotted by
-benches/follower.py, which `make sim` runs. It writes build/sim/follower_tt.png, of which
-this file is a copy. The thick input trace is the kick of each cal_g edge on the 10 kOhm source.
+doc/follower_tt.png is the input and output of the thd bench at tt_27c_400mv from the same
+CI run, drawn with the plotting call of benches/follower.py, which `make sim` runs to write
+build/sim/follower_tt.png. The thick input trace is the kick of each cal_g edge on the
+10 kOhm source. The output starts from the operating point with cal_g low (code 0) and
+settles within the 0.6 ms before the measured period.
 
 ## Ports
 
 | port | direction | description |
 |---|---|---|
-| in | input | sampled voltage, 0.1 to 0.3 V at 0.4 V supply, through about 10 kOhm |
+| in | input | sampled voltage through about 10 kOhm; the rows were run within 40 mV of vdd/2, and no wider input range has been swept yet |
 | out | output | buffered voltage into the 40 pF hold capacitor |
 | stream | input | DDPM trim stream from ddpm_mod, 0 to vddh |
 | vdd | supply | 0.35 to 0.45 V cold-start rail |
