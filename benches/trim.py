@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from gavota.errors import MeasurementError
-from gavota.gain import STEP, gain_at_code
+from gavota.gain import STEP, gain_at_code, parse_values
 from gavota.trim import CODE_STEPS, MAX_CODE, offset_before_trim, trim_code
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -145,7 +145,6 @@ echo "plots = $low_plot $high_plot $high_minus_plot $high_plus_plot $low_plus_pl
 .end
 """
 
-VALUE_LINE = re.compile(r"(\w+) = (\S+)")
 PLOTS_LINE = re.compile(r"plots = (\S+(?: \S+)*)")
 GAIN_POINTS = [f"{quantity}_{state}_{point}" for quantity in ("in", "out")
                for state in ("low", "high") for point in ("minus", "plus")]
@@ -225,29 +224,15 @@ def run_ngspice(run_dir, deck):
 
 
 def parse(output, log):
-    values = {}
+    try:
+        values = parse_values(output, VALUES)
+    except MeasurementError as error:
+        raise BenchError(f"{error} (failed analysis or measure), see {log}") from None
     plots = None
     for line in output.splitlines():
-        line = line.strip()
-        match = VALUE_LINE.fullmatch(line)
-        if match and match.group(1) in VALUES:
-            name, text = match.groups()
-            if name in values:
-                raise BenchError(f"{name} printed twice, see {log}")
-            try:
-                values[name] = float(text)
-            except ValueError:
-                raise BenchError(f"{name} is not a number ({text!r}), see {log}") from None
-        match = PLOTS_LINE.fullmatch(line)
+        match = PLOTS_LINE.fullmatch(line.strip())
         if match:
             plots = match.group(1).split()
-
-    missing = [name for name in VALUES if name not in values]
-    if missing:
-        raise BenchError(f"no value for {', '.join(missing)} (failed analysis or measure), see {log}")
-    for name, value in values.items():
-        if not math.isfinite(value):
-            raise BenchError(f"{name} is {value}, see {log}")
 
     # A failed analysis leaves the previous plot current, so its vectors would be read again
     if plots is None or len(plots) != STATIC_PLOTS + 1 or len(set(plots)) != len(plots) or not (
