@@ -78,41 +78,7 @@ let offset = v(out) - v(in)
 meas tran offset_high avg offset from=%(static_from).6g to=%(static).6g
 print offset_high
 
-* GAIN POINTS, CAL_G HIGH
-alterparam delta = %(minus).6g
-reset
-tran 1u %(static).6g 0 50n
-set high_minus_plot = $curplot
-meas tran in_high_minus avg v(in) from=%(static_from).6g to=%(static).6g
-meas tran out_high_minus avg v(out) from=%(static_from).6g to=%(static).6g
-print in_high_minus out_high_minus
-
-alterparam delta = %(plus).6g
-reset
-tran 1u %(static).6g 0 50n
-set high_plus_plot = $curplot
-meas tran in_high_plus avg v(in) from=%(static_from).6g to=%(static).6g
-meas tran out_high_plus avg v(out) from=%(static_from).6g to=%(static).6g
-print in_high_plus out_high_plus
-
-* GAIN POINTS, CAL_G LOW
-alterparam stream_level = 0
-reset
-tran 1u %(static).6g 0 50n
-set low_plus_plot = $curplot
-meas tran in_low_plus avg v(in) from=%(static_from).6g to=%(static).6g
-meas tran out_low_plus avg v(out) from=%(static_from).6g to=%(static).6g
-print in_low_plus out_low_plus
-
-alterparam delta = %(minus).6g
-reset
-tran 1u %(static).6g 0 50n
-set low_minus_plot = $curplot
-meas tran in_low_minus avg v(in) from=%(static_from).6g to=%(static).6g
-meas tran out_low_minus avg v(out) from=%(static_from).6g to=%(static).6g
-print in_low_minus out_low_minus
-
-* TRIM CODE
+%(gain_points)s* TRIM CODE
 let offset_low = {$low_plot}.offset_low
 let offset_high = {$high_plot}.offset_high
 let crossing = %(steps)d * offset_low / (offset_low - offset_high)
@@ -150,6 +116,16 @@ GAIN_POINTS = [f"{quantity}_{state}_{point}" for quantity in ("in", "out")
                for state in ("low", "high") for point in ("minus", "plus")]
 VALUES = ("offset_low", "offset_high", "code", "offset_after", "stream_share", *GAIN_POINTS)
 STATIC_PLOTS = 6
+GAIN_BLOCK = """\
+alterparam delta = %(delta).6g
+reset
+tran 1u %(static).6g 0 50n
+set %(state)s_%(point)s_plot = $curplot
+meas tran in_%(state)s_%(point)s avg v(in) from=%(static_from).6g to=%(static).6g
+meas tran out_%(state)s_%(point)s avg v(out) from=%(static_from).6g to=%(static).6g
+print in_%(state)s_%(point)s out_%(state)s_%(point)s
+
+"""
 STATIC_RUN = 100e-6  # each static state, from its operating point
 STATIC_AVERAGE = 40e-6
 # d_cosim only warns when the vvp does not start, and the stream then stays low
@@ -184,6 +160,21 @@ def shared_source(relative):
     return f"* {relative}\n{text.rstrip()}\n"
 
 
+def gain_points(static, static_from):
+    # Four static runs at vdd/2 -+ STEP/2, high state first, because the offsets leave
+    # stream_level at 1
+    blocks = []
+    for state, points in (("high", ("minus", "plus")), ("low", ("plus", "minus"))):
+        blocks.append(f"* GAIN POINTS, CAL_G {state.upper()}\n")
+        if state == "low":
+            blocks.append("alterparam stream_level = 0\n")
+        for point in points:
+            delta = -STEP / 2 if point == "minus" else STEP / 2
+            blocks.append(GAIN_BLOCK % {"delta": delta, "static": static, "static_from": static_from,
+                                        "state": state, "point": point})
+    return "".join(blocks)
+
+
 def write_deck(run_dir, settle):
     deck = DECK % {
         "header": environment("SIGNOFF_HEADER"),
@@ -195,8 +186,7 @@ def write_deck(run_dir, settle):
         "stop": settle + MEASURED_PERIODS * PERIOD,
         "static": STATIC_RUN,
         "static_from": STATIC_RUN - STATIC_AVERAGE,
-        "minus": -STEP / 2,
-        "plus": STEP / 2,
+        "gain_points": gain_points(STATIC_RUN, STATIC_RUN - STATIC_AVERAGE),
     }
     path = run_dir / "trim.sp"
     path.write_text(deck)
