@@ -25,7 +25,25 @@ xdut in out stream vdd vddh 0 gavota
 .tran 1u {run} 0 {maxstep} uic
 .control
 save v(vdd) v(in) v(out) v(xdut.xota.vcmp)
+
+* EARLY END
+* A buffer that has held its output within 2 mV pp of its input, with vcmp off the rails,
+* from 1 to 2 ms has started, so the run ends at 2 ms; any other resumes to the full run.
+stop when time > 2m
 run
+meas tran out_high max v(out) from=1m to=2m
+meas tran out_low min v(out) from=1m to=2m
+meas tran out_mean avg v(out) from=1m to=2m
+meas tran in_mean avg v(in) from=1m to=2m
+meas tran vcmp_low min v(xdut.xota.vcmp) from=1m to=2m
+meas tran vcmp_high max v(xdut.xota.vcmp) from=1m to=2m
+let vdd_end = v(vdd)[length(time) - 1]
+if (out_high - out_low < 2m) & (abs(out_mean - in_mean) < 10m) & (vcmp_low > 20m) & (vcmp_high < vdd_end - 20m)
+  echo "startup: settled at the check, run ends at 2 ms"
+else
+  delete all
+  resume
+end
 write startup.raw
 .endc
 .end
