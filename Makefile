@@ -11,6 +11,7 @@ all: netlists cosim
 
 include mk/xschem.mk
 include mk/cosim.mk
+include mk/layout.mk
 
 # PYTHON PACKAGES
 # signoff runs the post scripts as python3 benches/NAME.py, which finds gavota only when installed

@@ -10,7 +10,7 @@ xout x_p x_nb out vdd vss output_stage
 xdriver stream cal_g cal_gb vddh vss cal_driver
 
 * WIRE LOAD ESTIMATES
-* Nets between leaves, about 10 um of metal each, until the core is drawn
+* Nets between leaves, about 10 um of metal each outside the drawn core
 cw_a_p a_p vss 2f
 cw_a_n a_n vss 2f
 cw_vcmp vcmp vss 3f

@@ -18,8 +18,6 @@ cal_g is low (wide, its source sits near 0.3 V)} -40 450 0 1 0.3 0.3 {}
 T {drain-side gate switch,
 on while cal_g is high} -40 620 0 1 0.3 0.3 {}
 T {CALINV pull-down: one unit nMOS on each input} -60 860 0 0 0.3 0.3 {}
-T {wire load estimate} 440 440 0 0 0.25 0.25 {}
-T {wire load estimate} 440 720 0 0 0.25 0.25 {}
 N -80 -100 1360 -100 {lab=vdd}
 N -80 100 1360 100 {lab=vss}
 N 20 -100 20 -70 {lab=vdd}
@@ -163,15 +161,11 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 120 480 0 0 {name=MSWP l=0.13u w=4u ng=1 m=1 mode
 C {devices/lab_pin.sym} 60 480 0 0 {name=l15 lab=cal_g}
 C {devices/lab_pin.sym} 200 480 0 1 {name=l16 lab=vdd}
 C {devices/lab_pin.sym} 260 540 0 1 {name=l17 lab=cal_up}
-C {devices/capa.sym} 340 450 0 0 {name=CW_CPS m=1 value=1f}
-C {devices/lab_pin.sym} 340 480 0 1 {name=l18 lab=vss}
 C {devices/lab_pin.sym} 260 580 0 1 {name=l19 lab=cal_dn}
 C {sg13g2_pr/sg13_lv_nmos.sym} 120 640 0 0 {name=MSWN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 60 640 0 0 {name=l20 lab=cal_g}
 C {devices/lab_pin.sym} 200 640 0 1 {name=l21 lab=vss}
 C {devices/lab_wire.sym} 100 700 0 0 {name=l22 lab=cns}
-C {devices/capa.sym} 340 730 0 0 {name=CW_CNS m=1 value=1f}
-C {devices/lab_pin.sym} 340 760 0 1 {name=l23 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 760 0 0 {name=MCN1 l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -60 760 0 0 {name=l24 lab=inp}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 760 0 0 {name=MCN2 l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

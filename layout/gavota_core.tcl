@@ -1,0 +1,345 @@
+# HELPERS
+
+proc um {value} {
+    return [format %.3fum $value]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc hwire {layer y x1 x2 {width 0.3}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
+}
+
+proc vwire {layer x y1 y2 {width 0.3}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
+}
+
+# Pads of 0.4 um keep every isolated metal piece above the 0.144 um2 minimum area
+proc via {cut below above x y} {
+    rect $below [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect $above [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect $cut [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc via1 {x y} { via via1 m1 m2 $x $y }
+proc via2 {x y} { via via2 m2 m3 $x $y }
+proc stack {x y} { via1 $x $y; via2 $x $y }
+
+# Metal3 from a device terminal (metal1) to a metal2 bus
+proc riser {x y bus} {
+    stack $x $y
+    vwire m3 $x $y $bus
+    via2 $x $bus
+}
+
+proc pin {device terminal} {
+    findlabel $device/$terminal
+    lassign [box values] x y
+    return [list $x $y]
+}
+
+# One kit transistor, gate contact on top and bare metal1 on every terminal.
+# The gate lands on x and the channel's middle on y.
+proc device {name type w l x y args} {
+    set parameters [magic::gencell_defaults $type sg13g2 \
+        [list w $w l $l topc 1 botc 0 viasrc 0 viadrn 0 viagate 0 {*}$args]]
+    set cell [magic::gencell_makecell sg13g2::$type {*}[sg13g2::${type}_check $parameters]]
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [um $x] [um $y]
+    identify $name
+    set gate_x [lindex [pin $name G] 0]
+    set channel_y [lindex [pin $name D] 1]
+    select cell $name
+    move e [um [expr {$x - $gate_x}]]
+    move n [um [expr {$y - $channel_y}]]
+    select clear
+}
+
+proc tap {contact implant x1 x2 y} {
+    rect $contact $x1 [expr {$y - 0.08}] $x2 [expr {$y + 0.08}]
+    rect $implant [expr {$x1 - 0.07}] [expr {$y - 0.15}] [expr {$x2 + 0.07}] [expr {$y + 0.15}]
+    rect m1 [expr {$x1 - 0.1}] [expr {$y - 0.2}] [expr {$x2 + 0.1}] [expr {$y + 0.2}]
+}
+
+proc label_port {name layer x y} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    label $name c $layer
+    select area label
+    port make
+    select clear
+}
+
+# The switches' drain and source contacts sit 0.51 um apart, too close for two via
+# pads, so each is carried out sideways on metal1 below the device first.
+proc leg {device terminal direction bottom} {
+    lassign [pin $device $terminal] x y
+    set end [expr {$x + $direction * 0.7}]
+    rect m1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $bottom
+    hwire m1 $bottom $x $end
+    return [list $end $bottom]
+}
+
+# Dummy switch: drain and source joined below the device
+proc u_turn {device bottom} {
+    lassign [pin $device D] drain_x drain_y
+    lassign [pin $device S] source_x source_y
+    rect m1 [expr {$drain_x - 0.13}] $drain_y [expr {$drain_x + 0.13}] $bottom
+    rect m1 [expr {$source_x - 0.13}] $source_y [expr {$source_x + 0.13}] $bottom
+    hwire m1 $bottom $drain_x $source_x
+    return [lindex [pin $device G] 0]
+}
+
+# Gate via stack above the contact, clear of the drain and source metal.
+# Stubs on a switch contact are exactly as wide as its 0.26 um pad and start at its
+# centre, because a wider or overhanging end leaves a metal1 notch or gap under 0.18 um.
+proc gate_up {device rise} {
+    lassign [pin $device G] x y
+    rect m1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] [expr {$y + $rise}]
+    return [list $x [expr {$y + $rise}]]
+}
+
+# FLOORPLAN
+# pMOS diffusions start at y = 0 and the nMOS strips hang below the n-tap and the drain
+# buses. Metal2 runs horizontally and metal3 vertically, so buses and risers only meet at vias.
+
+load gavota_core
+units microns
+snap internal
+
+set PITCH 3.6
+set NTAP_Y -1.4
+set BUS_A_N -2.3
+set BUS_A_P -3.0
+set BUS_CPS -2.3
+set BUS_CAL_UP -3.0
+set STRIP_TOP -4.6
+set STRIP_PITCH 1.2
+set STRIP_X 9.0
+set CAL_STRIP_X 32.0
+set SWITCH_Y -7.6
+set BUS_CNS -9.4
+set BUS_CAL_DN -10.1
+set PTAP_Y -11.6
+set BUS_INN 5.4
+set BUS_VCMP 5.4
+set BUS_INP 6.1
+set BUS_CAL_G 6.8
+set BUS_CAL_GB 7.5
+
+set INP_LEFT 8.2
+set INN_LEFT 8.9
+set A_P_WEST -2.2
+set A_N_WEST -2.8
+set CNS_WEST 20.8
+set INP_RIGHT 39.9
+set VCMP_RIGHT 40.6
+
+# INPUT PAIR PMOS ROW
+# Common centroid along the row: dummy, INV1P, INV1N, INV1N, INV1P, dummy
+set pair_names {XMPD1 XMP1PA XMP1NA XMP1NB XMP1PB XMPD2}
+set pair_roles {dummy p n n p dummy}
+for {set column 0} {$column < 6} {incr column} {
+    device [lindex $pair_names $column] sg13_lv_pmos 2.4 2 [expr {$column * $PITCH}] 1.2
+}
+
+# CALIBRATION PMOS
+device XMCP1 sg13_lv_pmos 2.4 2 25.0 1.2
+device XMCP2 sg13_lv_pmos 2.4 2 28.6 1.2
+device XMSWP sg13_lv_pmos 4 0.13 31.8 2.0
+device XMDSWP sg13_lv_pmos 2 0.13 33.9 1.0
+
+# INPUT PAIR NMOS STACK
+# The 20 um long devices lie as horizontal strips, stacked in the same order as the pMOS row
+set strip_names {XMND1 XMN1PA XMN1NA XMN1NB XMN1PB XMND2}
+for {set row 0} {$row < 6} {incr row} {
+    device [lindex $strip_names $row] sg13_lv_nmos 0.15 20 $STRIP_X \
+        [expr {$STRIP_TOP - $row * $STRIP_PITCH}] polycov 90
+}
+
+# CALIBRATION NMOS
+device XMCN1 sg13_lv_nmos 0.15 20 $CAL_STRIP_X $STRIP_TOP polycov 90
+device XMCN2 sg13_lv_nmos 0.15 20 $CAL_STRIP_X [expr {$STRIP_TOP - $STRIP_PITCH}] polycov 90
+device XMSWN sg13_lv_nmos 0.3 0.13 36.4 $SWITCH_Y
+device XMDSWN sg13_lv_nmos 0.15 0.13 38.6 $SWITCH_Y
+
+# WELL AND SUBSTRATE TIES
+# The n-tap under the pMOS row is the vdd rail and the p-tap under everything the vss rail.
+# Only vss taps the substrate.
+rect nwell -2.1 -1.9 35.0 4.6
+tap nsc nsd -1.5 34.4 $NTAP_Y
+tap psc psd -1.5 42.5 $PTAP_Y
+
+# PMOS SOURCES AND DUMMIES
+foreach name {XMPD1 XMP1PA XMP1NA XMP1NB XMP1PB XMPD2 XMCP1 XMCP2} {
+    lassign [pin $name S] x y
+    vwire m1 $x $y $NTAP_Y 0.26
+}
+foreach name {XMPD1 XMPD2} {
+    lassign [pin $name D] x y
+    vwire m1 $x $y $NTAP_Y 0.26
+    lassign [pin $name G] gate_x gate_y
+    lassign [pin $name S] source_x source_y
+    rect m1 [expr {$gate_x + 0.85}] [expr {$gate_y - 0.4}] [expr {$source_x + 0.13}] [expr {$gate_y + 0.08}]
+}
+
+# INPUT PAIR DRAINS AND GATES, PMOS
+for {set column 0} {$column < 6} {incr column} {
+    set name [lindex $pair_names $column]
+    set role [lindex $pair_roles $column]
+    if {$role eq "dummy"} continue
+    lassign [pin $name D] x y
+    lassign [pin $name G] gate_x gate_y
+    if {$role eq "p"} {
+        riser $x $y $BUS_A_P
+        riser $gate_x $gate_y $BUS_INP
+    } else {
+        riser $x $y $BUS_A_N
+        riser $gate_x $gate_y $BUS_INN
+    }
+}
+
+# INPUT PAIR NMOS
+# Sources on one metal1 spine down to the p-tap. A dummy's drain reaches the spine
+# through its own gate contact.
+lassign [pin XMND1 S] spine_x spine_top
+set spine_top [lindex [pin XMND1 G] 1]
+vwire m1 $spine_x $spine_top $PTAP_Y
+for {set row 0} {$row < 6} {incr row} {
+    set name [lindex $strip_names $row]
+    set role [lindex $pair_roles $row]
+    lassign [pin $name D] x y
+    lassign [pin $name G] gate_x gate_y
+    switch $role {
+        dummy {
+            rect m1 [expr {$x - 0.15}] [expr {$y - 0.105}] [expr {$x + 1.6}] [expr {$gate_y + 0.1}]
+        }
+        p {
+            via1 $x $y
+            hwire m2 $y $x $A_P_WEST
+            via2 $A_P_WEST $y
+            stack $INP_LEFT $gate_y
+        }
+        n {
+            via1 $x $y
+            hwire m2 $y $x $A_N_WEST
+            via2 $A_N_WEST $y
+            stack $INN_LEFT $gate_y
+        }
+    }
+}
+
+proc tie_gate {name spine_x} {
+    lassign [pin $name G] gate_x gate_y
+    rect m1 [expr {$gate_x + 8.5}] [expr {$gate_y - 0.1}] $spine_x [expr {$gate_y + 0.1}]
+}
+
+tie_gate XMND1 $spine_x
+tie_gate XMND2 $spine_x
+
+# INPUT PAIR NETS
+hwire m2 $BUS_A_P $A_P_WEST [lindex [pin XMP1PB D] 0]
+vwire m3 $A_P_WEST $BUS_A_P [lindex [pin XMN1PB D] 1]
+via2 $A_P_WEST $BUS_A_P
+hwire m2 $BUS_A_N $A_N_WEST [lindex [pin XMP1NB D] 0]
+vwire m3 $A_N_WEST $BUS_A_N [lindex [pin XMN1NB D] 1]
+via2 $A_N_WEST $BUS_A_N
+
+hwire m2 $BUS_INN [lindex [pin XMP1NA G] 0] [lindex [pin XMP1NB G] 0]
+vwire m3 $INN_LEFT $BUS_INN [lindex [pin XMN1NB G] 1]
+via2 $INN_LEFT $BUS_INN
+hwire m2 $BUS_INP [lindex [pin XMP1PA G] 0] $INP_RIGHT
+vwire m3 $INP_LEFT $BUS_INP [lindex [pin XMN1PB G] 1]
+via2 $INP_LEFT $BUS_INP
+
+# CALIBRATION PMOS WIRING
+# cps joins both inverter drains, the switch source and the dummy switch
+set LEG_P -0.6
+foreach name {XMCP1 XMCP2} {
+    lassign [pin $name D] x y
+    riser $x $y $BUS_CPS
+}
+lassign [leg XMSWP S 1 $LEG_P] x y
+riser $x $y $BUS_CPS
+lassign [leg XMSWP D -1 $LEG_P] cal_up_x y
+riser $cal_up_x $y $BUS_CAL_UP
+set dummy_p_x [u_turn XMDSWP $LEG_P]
+riser $dummy_p_x $LEG_P $BUS_CPS
+hwire m2 $BUS_CPS [lindex [pin XMCP1 D] 0] $dummy_p_x
+hwire m2 $BUS_CAL_UP [expr {$cal_up_x - 0.8}] $cal_up_x
+
+lassign [pin XMCP1 G] x y
+riser $x $y $BUS_INP
+lassign [pin XMCP2 G] x y
+riser $x $y $BUS_VCMP
+lassign [gate_up XMSWP 0.35] switch_p_x y
+riser $switch_p_x $y $BUS_CAL_G
+lassign [gate_up XMDSWP 0.35] dummy_p_gate_x y
+riser $dummy_p_gate_x $y $BUS_CAL_GB
+
+# CALIBRATION NMOS WIRING
+lassign [pin XMCN1 S] x y
+vwire m1 $x $y $PTAP_Y
+foreach name {XMCN1 XMCN2} {
+    lassign [pin $name D] x y
+    via1 $x $y
+    hwire m2 $y $x $CNS_WEST
+    via2 $CNS_WEST $y
+}
+vwire m3 $CNS_WEST [lindex [pin XMCN1 D] 1] $BUS_CNS
+via2 $CNS_WEST $BUS_CNS
+
+set LEG_N [expr {$SWITCH_Y - 0.8}]
+lassign [leg XMSWN S 1 $LEG_N] x y
+riser $x $y $BUS_CNS
+lassign [leg XMSWN D -1 $LEG_N] cal_dn_x y
+riser $cal_dn_x $y $BUS_CAL_DN
+set dummy_n_x [u_turn XMDSWN $LEG_N]
+riser $dummy_n_x $LEG_N $BUS_CNS
+hwire m2 $BUS_CNS $CNS_WEST $dummy_n_x
+hwire m2 $BUS_CAL_DN [expr {$cal_dn_x - 0.8}] $cal_dn_x
+
+lassign [pin XMCN1 G] x y
+stack $INP_RIGHT $y
+vwire m3 $INP_RIGHT $BUS_INP $y
+via2 $INP_RIGHT $BUS_INP
+lassign [pin XMCN2 G] x y
+stack $VCMP_RIGHT $y
+vwire m3 $VCMP_RIGHT $BUS_VCMP $y
+via2 $VCMP_RIGHT $BUS_VCMP
+hwire m2 $BUS_VCMP [lindex [pin XMCP2 G] 0] $VCMP_RIGHT
+
+lassign [gate_up XMSWN 0.35] x y
+stack $x $y
+vwire m3 $x $BUS_CAL_G $y
+via2 $x $BUS_CAL_G
+hwire m2 $BUS_CAL_G $switch_p_x $x
+lassign [gate_up XMDSWN 0.35] x y
+stack $x $y
+vwire m3 $x $BUS_CAL_GB $y
+via2 $x $BUS_CAL_GB
+hwire m2 $BUS_CAL_GB $dummy_p_gate_x $x
+
+# PORTS
+label_port inp m2 10.0 $BUS_INP
+label_port inn m2 [expr {$INN_LEFT + 1.0}] $BUS_INN
+label_port vcmp m2 34.0 $BUS_VCMP
+label_port a_p m2 0.0 $BUS_A_P
+label_port a_n m2 0.6 $BUS_A_N
+label_port cal_up m2 [expr {$cal_up_x - 0.6}] $BUS_CAL_UP
+label_port cal_dn m2 [expr {$cal_dn_x - 0.6}] $BUS_CAL_DN
+label_port cal_g m2 34.0 $BUS_CAL_G
+label_port cal_gb m2 36.0 $BUS_CAL_GB
+label_port vdd m1 0.0 [expr {$NTAP_Y + 0.15}]
+label_port vss m1 0.0 [expr {$PTAP_Y + 0.15}]
+
+# OUTPUT
+select top cell
+file mkdir build/layout
+gds write build/layout/gavota_core.gds
+quit -noprompt
