@@ -11,6 +11,7 @@ all: netlists cosim
 
 include mk/xschem.mk
 include mk/cosim.mk
+include mk/sweeps.mk
 include mk/layout.mk
 
 # PYTHON PACKAGES

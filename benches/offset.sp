@@ -23,7 +23,8 @@ vcode0 code0 0 {vddh*(code-2*floor(code/2))}
 xmod clk rst_n code3 code2 code1 code0 stream ddpm_cosim vddh={vddh}
 
 * INPUT
-vsig sig 0 {vdd/2}
+.param vin_offset=0
+vsig sig 0 {vdd/2+vin_offset}
 rsrc sig in 10k
 csrc in 0 1p
 

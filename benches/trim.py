@@ -18,7 +18,7 @@ MEASURED_PERIODS = 8
 SHARE_TOLERANCE = 0.01  # of one period, against code/16
 INPUT_TOLERANCE = 50e-6
 
-DECK = """\
+STATIC_DECK = """\
 gavota trim: offsets and gain points at cal_g low and high, then the stream at the interpolated code
 
 .include %(header)s
@@ -63,7 +63,7 @@ save v(in) v(out) v(stream) v(vddh)
 * loop leaves that state within 20 us.
 
 * CAL_G LOW, CODE 0
-tran 1u %(static).6g 0 50n
+tran 1u %(static).6g 0 %(static_step)s
 set low_plot = $curplot
 let offset = v(out) - v(in)
 meas tran offset_low avg offset from=%(static_from).6g to=%(static).6g
@@ -72,12 +72,14 @@ print offset_low
 * CAL_G HIGH, AS CODE 16 WOULD GIVE
 alterparam stream_level = 1
 reset
-tran 1u %(static).6g 0 50n
+tran 1u %(static).6g 0 %(static_step)s
 set high_plot = $curplot
 let offset = v(out) - v(in)
 meas tran offset_high avg offset from=%(static_from).6g to=%(static).6g
 print offset_high
 
+"""
+TRIM_DECK = """\
 %(gain_points)s* TRIM CODE
 let offset_low = {$low_plot}.offset_low
 let offset_high = {$high_plot}.offset_high
@@ -110,12 +112,29 @@ echo "plots = $low_plot $high_plot $high_minus_plot $high_plus_plot $low_plus_pl
 .endc
 .end
 """
+DECK = STATIC_DECK + TRIM_DECK
+
+# Static-only runs stop after the two states. Each offset is also averaged over the
+# window that ends halfway through its run, and the difference shows how far it settled.
+SETTLE_DECK = """\
+* SETTLING
+setplot $low_plot
+meas tran offset_low_early avg offset from=%(early_from).6g to=%(early_to).6g
+print offset_low_early
+setplot $high_plot
+meas tran offset_high_early avg offset from=%(early_from).6g to=%(early_to).6g
+print offset_high_early
+echo "plots = $low_plot $high_plot"
+.endc
+.end
+"""
 
 PLOTS_LINE = re.compile(r"plots = (\S+(?: \S+)*)")
 GAIN_POINTS = [f"{quantity}_{state}_{point}" for quantity in ("in", "out")
                for state in ("low", "high") for point in ("minus", "plus")]
 VALUES = ("offset_low", "offset_high", "code", "offset_after", "stream_share", *GAIN_POINTS)
 STATIC_PLOTS = 6
+SETTLE_VALUES = ("offset_low", "offset_high", "offset_low_early", "offset_high_early")
 GAIN_BLOCK = """\
 alterparam delta = %(delta).6g
 reset
@@ -128,6 +147,14 @@ print in_%(state)s_%(point)s out_%(state)s_%(point)s
 """
 STATIC_RUN = 100e-6  # each static state, from its operating point
 STATIC_AVERAGE = 40e-6
+STATIC_STEP = "50n"
+FAST_STEP = "10n"  # above 0.425 V, as in offset.sp
+# Static-only runs below 0.375 V last 1 ms, because at ss some seeds still sit at the
+# latched operating point (output near 0.1 V) after 100 us
+SLOW_STATIC_RUN = 1e-3
+SLOW_STATIC_AVERAGE = 0.4e-3
+# ngspice ends a transient that stops with timestep too small without an error line
+ABORTS = ("simulation(s) aborted", "Timestep too small")
 # d_cosim only warns when the vvp does not start, and the stream then stays low
 COSIM_FAILURES = ("can not be reused", "mismatched XSPICE/co-simulator")
 
@@ -154,6 +181,13 @@ def positive(name):
     return value
 
 
+def static_only():
+    text = os.environ.get("SIGNOFF_STATIC_ONLY", "0")
+    if text not in ("0", "1", "0.0", "1.0"):
+        raise BenchError(f"SIGNOFF_STATIC_ONLY must be 0 or 1, got {text!r}")
+    return float(text) == 1
+
+
 def shared_source(relative):
     # ddpm_cosim.sp reaches the d_cosim card through $ROOT, which ngspice does not expand
     text = (ROOT / relative).read_text().replace("$ROOT", str(ROOT))
@@ -175,8 +209,9 @@ def gain_points(static, static_from):
     return "".join(blocks)
 
 
-def write_deck(run_dir, settle):
-    deck = DECK % {
+def write_deck(run_dir, settle, static=STATIC_RUN, average=STATIC_AVERAGE, step=STATIC_STEP, states_only=False):
+    template = STATIC_DECK + SETTLE_DECK if states_only else DECK
+    deck = template % {
         "header": environment("SIGNOFF_HEADER"),
         "netlist": environment("SIGNOFF_NETLIST"),
         "sources": "\n".join(shared_source(path) for path in SHARED_SOURCES),
@@ -184,9 +219,12 @@ def write_deck(run_dir, settle):
         "max_code": MAX_CODE,
         "settle": settle,
         "stop": settle + MEASURED_PERIODS * PERIOD,
-        "static": STATIC_RUN,
-        "static_from": STATIC_RUN - STATIC_AVERAGE,
-        "gain_points": gain_points(STATIC_RUN, STATIC_RUN - STATIC_AVERAGE),
+        "static": static,
+        "static_step": step,
+        "early_from": static / 2 - average,
+        "early_to": static / 2,
+        "static_from": static - average,
+        "gain_points": gain_points(static, static - average),
     }
     path = run_dir / "trim.sp"
     path.write_text(deck)
@@ -213,9 +251,9 @@ def run_ngspice(run_dir, deck):
     return result.stdout, log
 
 
-def parse(output, log):
+def parse(output, log, names=VALUES, plot_count=STATIC_PLOTS + 1):
     try:
-        values = parse_values(output, VALUES)
+        values = parse_values(output, names)
     except MeasurementError as error:
         raise BenchError(f"{error} (failed analysis or measure), see {log}") from None
     plots = None
@@ -225,16 +263,38 @@ def parse(output, log):
             plots = match.group(1).split()
 
     # A failed analysis leaves the previous plot current, so its vectors would be read again
-    if plots is None or len(plots) != STATIC_PLOTS + 1 or len(set(plots)) != len(plots) or not (
+    if plots is None or len(plots) != plot_count or len(set(plots)) != len(plots) or not (
             all(plot.startswith("tran") for plot in plots)):
-        raise BenchError(f"the analyses did not give {STATIC_PLOTS + 1} distinct tran plots ({plots}), see {log}")
+        raise BenchError(f"the analyses did not give {plot_count} distinct tran plots ({plots}), see {log}")
     return values
+
+
+def static_offsets(run_dir, vdd):
+    step = FAST_STEP if vdd > 0.425 else STATIC_STEP
+    static, average = (SLOW_STATIC_RUN, SLOW_STATIC_AVERAGE) if vdd < 0.375 else (STATIC_RUN, STATIC_AVERAGE)
+    deck = write_deck(run_dir, 0, static, average, step, states_only=True)
+    output, log = run_ngspice(run_dir, deck)
+    for line in log.read_text().splitlines():
+        if any(abort in line for abort in ABORTS):
+            raise BenchError(f"a static transient stopped early ({line.strip()!r}), see {log}")
+    values = parse(output, log, SETTLE_VALUES, 2)
+
+    offset_low = 1e3 * values["offset_low"]
+    offset_high = 1e3 * values["offset_high"]
+    print(f"offset_low_mv = {offset_low:.6g}")
+    print(f"offset_high_mv = {offset_high:.6g}")
+    print(f"offset_code8_mv = {offset_before_trim(offset_low, offset_high):.6g}")
+    print(f"drift_low_mv = {offset_low - 1e3 * values['offset_low_early']:.6g}")
+    print(f"drift_high_mv = {offset_high - 1e3 * values['offset_high_early']:.6g}")
 
 
 def main():
     window_mv = positive("SIGNOFF_TRIM_WINDOW_MV")
     vdd = positive("SIGNOFF_VDD")
     run_dir = Path(environment("SIGNOFF_DIR"))
+    if static_only():
+        static_offsets(run_dir, vdd)
+        return
 
     # The transient starts from the static operating point, and the trim settled within 0.15 ms at tt
     settle = 5e-3 if vdd < 0.375 else 0.4e-3

@@ -36,3 +36,8 @@ def offset_before_trim(off_low, off_high):
     """Offset at the mid code 8, taken as the untrimmed offset."""
     _check(off_low, off_high)
     return offset_at_code(off_low, off_high, MID_CODE)
+
+
+def within_span(off_low, off_high):
+    """Whether some code in 0 to 15 brings the interpolated offset to zero or across it."""
+    return 0 <= zero_crossing_code(off_low, off_high) <= MAX_CODE

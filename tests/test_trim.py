@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from gavota import MeasurementError, offset_at_code, offset_before_trim, trim_code, zero_crossing_code
+from gavota.trim import within_span
 
 
 @pytest.mark.parametrize("low, high, crossing, code, before", [
@@ -45,3 +46,16 @@ def test_equal_offsets_raise(function):
 def test_non_finite_offsets_raise(low, high):
     with pytest.raises(MeasurementError, match="finite"):
         trim_code(low, high)
+
+
+@pytest.mark.parametrize("low, high, inside", [
+    (12.0, -29.0, True),
+    (-29.0, 12.0, True),
+    (30.0, 2.0, False),
+    (3.0, 40.0, False),
+    (-40.0, -3.0, False),
+    (15.0, -1.0, True),
+    (0.0, 10.0, True),
+])
+def test_within_span(low, high, inside):
+    assert within_span(low, high) is inside

@@ -1,0 +1,273 @@
+Corner crossings
+================
+
+The three corners of the specification pair slow transistors with the low supply and
+0 C, and fast transistors with the high supply and 70 C, which spreads the OTA current
+about 150 times (doc/corners.rst). The crossings below take the corners apart: each
+transistor corner at the other end of the supply, nMOS and pMOS skewed against each other,
+and the passives at both ends with typical transistors. CI does not run them.
+
+The corners are in signoff/crossings/gavota_crossings.toml. It includes
+signoff/gavota.toml, so the benches, rows and limits are the same as in CI, and its folder
+keeps it out of the configurations that ``make signoff`` runs. vddh and the passives
+follow the transistor corner, as in the specification's corners, and with tt and the
+skewed corners they stay typical.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Transistors
+     - vdd (V)
+     - Temperature (C)
+     - res, cap, hbt
+     - vddh (V)
+   * - ff_70c_350mv
+     - ff
+     - 0.35
+     - 70
+     - bcs
+     - 1.32
+   * - ss_0c_450mv
+     - ss
+     - 0.45
+     - 0
+     - wcs
+     - 1.08
+   * - sf_27c_400mv
+     - sf
+     - 0.40
+     - 27
+     - typ
+     - 1.20
+   * - fs_27c_400mv
+     - fs
+     - 0.40
+     - 27
+     - typ
+     - 1.20
+   * - tt_27c_400mv_wcs
+     - tt
+     - 0.40
+     - 27
+     - wcs
+     - 1.20
+   * - tt_27c_400mv_bcs
+     - tt
+     - 0.40
+     - 27
+     - bcs
+     - 1.20
+
+signoff accepts sf and fs as process names and loads the kit's mos_sf and mos_fs sections
+for them. Its diode models fall back to typical at sf and fs, which does not matter here,
+because the buffer has no diodes.
+
+We ran the gain and offset benches at every crossing, and then the step bench, on the
+schematic of commit d321ded (with the wire load estimates, before the core was drawn):
+
+::
+
+   make crossings CROSSING_BENCHES="gain offset"
+   make crossings CROSSING_BENCHES=step CROSSING_NAME=crossings_step SWEEP_JOBS=2
+   make crossings CROSSING_BENCHES=offset CROSSING_CORNERS=ff_70c_350mv \
+       CROSSING_AT="--at maxstep=1e-8" CROSSING_NAME=crossings_ff_350mv_10ns SWEEP_JOBS=1
+
+Plain ``make crossings`` runs all three benches in one call. The tables are in
+build/sweeps/ under the names given by CROSSING_NAME.
+
+Static gain
+-----------
+
+The gain bench holds cal_g low and high and interpolates the gain at codes 0, 8 and 15 from
+the outputs at vdd/2 and 20 mV either side. No row reads it (the follower rows read the thd
+bench with the stream running), so its figures are recorded only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Gain, code 0
+     - Gain, code 8
+     - Gain, code 15
+     - Offset, cal_g low (mV)
+     - Offset, cal_g high (mV)
+   * - ff_70c_350mv
+     - 1.405
+     - 1.072
+     - 0.781
+     - 24.28
+     - -22.20
+   * - ss_0c_450mv
+     - 1.053
+     - 1.006
+     - 0.966
+     - 12.12
+     - -16.57
+   * - sf_27c_400mv
+     - 1.119
+     - 1.013
+     - 0.921
+     - 12.96
+     - -16.65
+   * - fs_27c_400mv
+     - 1.150
+     - 0.977
+     - 0.826
+     - 22.76
+     - -26.59
+   * - tt_27c_400mv_wcs
+     - 1.149
+     - 0.974
+     - 0.821
+     - 18.14
+     - -20.57
+   * - tt_27c_400mv_bcs
+     - 1.144
+     - 0.972
+     - 0.821
+     - 17.89
+     - -20.74
+
+The gain still moves with the code at every crossing, as at the specification's corners
+(calinv_gain in signoff/pending). At ff_70c_350mv the static gain at code 8 is 1.072,
+outside 0.95 to 1.05, but the thd bench was not run there, so the follower rows were not
+judged.
+
+Offset and power
+----------------
+
+The offset bench runs the stream at code 8 with the input at vdd/2. The rows are
+offset_code8 (10 mV) and power (30 nW). The power row is specified at tt_27c_400mv, so it is
+judged at the two crossings with tt transistors at 0.4 V and 27 C only, and recorded
+elsewhere.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Offset (mV)
+     - OTA power (nW)
+     - Driver power (nW)
+     - Output ripple (mV pp)
+     - Rows
+   * - ff_70c_350mv, 50 ns steps
+     - no figures
+     - no figures
+     - no figures
+     - no figures
+     - not run to the end
+   * - ff_70c_350mv, 10 ns steps
+     - -3.70
+     - 104.2
+     - 106.3
+     - 0.20
+     - offset_code8 met
+   * - ss_0c_450mv
+     - 4.44
+     - 12.7
+     - 7.5
+     - 7.17
+     - offset_code8 met
+   * - sf_27c_400mv
+     - -1.71
+     - 24.2
+     - 26.6
+     - 0.07
+     - offset_code8 met
+   * - fs_27c_400mv
+     - -3.57
+     - 37.6
+     - 25.2
+     - 0.13
+     - offset_code8 met
+   * - tt_27c_400mv_wcs
+     - -2.38
+     - 28.5
+     - 26.0
+     - 0.14
+     - offset_code8 met, power met
+   * - tt_27c_400mv_bcs
+     - -2.43
+     - 28.8
+     - 26.0
+     - 0.29
+     - offset_code8 met, power met
+
+At ff_70c_350mv the offset bench keeps its steps at 50 ns, because the deck caps them at
+10 ns only above 0.425 V. ngspice stopped there at 6.57 ms with timestep too small on node
+in, during the hold after reset, and signoff voided the run. The run was repeated with the
+deck's maxstep parameter set to 10 ns from the command line, as the bench uses at
+ff_70c_450mv. The bench itself was not changed, so CI would meet the same failure at this
+crossing.
+
+Two figures outside the rows are worth noting:
+
+- At ss_0c_450mv the output ripple is 7.2 mV pp and the vcmp ripple 55 mV pp, against
+  0.06 mV and 35.7 mV at ss_0c_350mv. No row limits the ripple, and the thd bench was not
+  run there.
+- At fs_27c_400mv the OTA power is 37.6 nW, above the 30 nW of the power row, which is
+  specified at tt only.
+
+Step response
+-------------
+
+The step bench takes a 20 mV input step up and back down with 1 us edges into 40 pF at
+code 8, and judges the worse edge against step_overshoot (20 %) and step_settle (2 mV from
+2 ms after the edge). A second run at tt_27c_400mv_bcs alone, into
+build/sweeps/crossings_step_bcs/, gave the same figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Overshoot (%)
+     - Settling error (mV)
+     - Rows
+   * - ff_70c_350mv
+     - 1.82
+     - 0.34
+     - met
+   * - ss_0c_450mv
+     - 59.2
+     - 0.03
+     - step_overshoot missed
+   * - sf_27c_400mv
+     - 0.11
+     - 0.02
+     - met
+   * - fs_27c_400mv
+     - 11.5
+     - 0.11
+     - met
+   * - tt_27c_400mv_wcs
+     - 5.94
+     - 0.12
+     - met
+   * - tt_27c_400mv_bcs
+     - 23.5
+     - 0.05
+     - step_overshoot missed
+
+Both misses come from the rising edge:
+
+- At tt_27c_400mv_bcs the rising edge swings the full 19.6 mV and overshoots by 23.5 %,
+  against 12.8 % at tt_27c_400mv. The falling edge overshoots by 0.3 %.
+- At ss_0c_450mv the output had not settled from the operating point when the step came.
+  The bench settles for 0.6 ms at 0.375 V and above, and the output was then 224 mV
+  against an input of 215 mV, so the rising edge swung only 10.7 mV and its overshoot
+  reads 59 %. The output peaked at 241.3 mV, 6.3 mV above its final value, which is 32 %
+  of the 20 mV step, so the row is missed on either reading. The falling edge overshoots
+  by 0.07 %.
+
+Summary
+-------
+
+Every bench gave figures at every crossing, except the offset bench at ff_70c_350mv with
+its own 50 ns steps, which gave figures with 10 ns steps. Of the rows that were judged,
+these were missed:
+
+- step_overshoot at ss_0c_450mv (59.2 %) and at tt_27c_400mv_bcs (23.5 %).
+
+offset_code8 and step_settle were met at every crossing, and power at both tt crossings.
+The thd, bandwidth and startup benches were not run at the crossings.
