@@ -35,6 +35,12 @@ dummy switches on cal_gb take back part of the charge that each cal_g edge puts 
 calibration devices. doc/corners.rst gives the current by leaf, the loop speed and the
 averaging time at each corner, and doc/failures.rst the reasons for the sizes.
 
+The input core (INV1P, INV1N, CALINV and its switches) is drawn in Magic by
+layout/gavota_core.tcl, with the pair in common-centroid rows between shorted dummies.
+doc/layout.rst gives its floorplan, checks and extracted wiring.
+
+![gavota_core layout](doc/gavota_core_layout.png)
+
 ## Results
 
 The figures are simulations of the schematic (xschem leaves with estimated wire loads),
@@ -82,7 +88,7 @@ settles within the 0.6 ms before the measured period.
 
 | port | direction | description |
 |---|---|---|
-| in | input | sampled voltage through about 10 kOhm; the rows were run within 40 mV of vdd/2, and no wider input range has been swept yet |
+| in | input | sampled voltage through about 10 kOhm; offset and power rows held at every corner from vdd/2 - 40 mV to vdd/2 (`make input-range`, schematic, doc/input_range.rst) |
 | out | output | buffered voltage into the 40 pF hold capacitor |
 | stream | input | DDPM trim stream from ddpm_mod, 0 to vddh |
 | vdd | supply | 0.35 to 0.45 V cold-start rail |
@@ -112,6 +118,14 @@ that `PYTHON` names (python3 by default), and build/python.stamp records it. Del
 to install again. signoff runs the post scripts with `python3`, so `PYTHON` must be that
 interpreter.
 
+`make layout` draws the core into build/layout/gavota_core.gds, which `make check` does
+first, and `make layout-png` draws doc/gavota_core_layout.png from it.
+
+`make seed-spans`, `make crossings` and `make input-range` run the sweeps that CI leaves out:
+the 20 trim seeds' static offsets at ss and ff (doc/seeds.rst), the gain, offset and step
+benches at the crossings of process, supply, temperature and passives (doc/crossings.rst),
+and the offset bench over the DC input (doc/input_range.rst).
+
 `make thd-codes` runs the THD bench at typical with codes 0 and 15 (about 15 minutes each,
 two at a time with -j2) and writes their thd_pct and gain into build/thd_codes.txt.
 `make gain-corners` runs the static gain bench at every corner into build/gain_corners.txt,
@@ -121,7 +135,8 @@ because signoff leaves out a bench that no row reads.
 
 - signoff, the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is
   signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
-- ngspice 45 with OSDI and XSPICE d_cosim, Icarus Verilog 13, xschem, GNU make.
+- ngspice 45 with OSDI and XSPICE d_cosim, Icarus Verilog 13, xschem, Magic, GNU make,
+  and KLayout's Python module for the layout plot.
 - The IHP SG13G2 PDK under $PDK_ROOT (ihp-sg13g2), with its ngspice models.
 - Python 3.11 with the packages pinned in requirements.txt (spicelib, numpy, matplotlib,
   pytest). The measurement code is the package gavota/.
