@@ -95,6 +95,19 @@ proc u_turn {device bottom} {
     return [lindex [pin $device G] 0]
 }
 
+# Gating switch and its dummy on one calibration node; returns the output leg's x
+proc switch_legs {switch dummy bottom node_bus node_west output_bus} {
+    lassign [leg $switch S 1 $bottom] x y
+    riser $x $y $node_bus
+    lassign [leg $switch D -1 $bottom] output_x y
+    riser $output_x $y $output_bus
+    set dummy_x [u_turn $dummy $bottom]
+    riser $dummy_x $bottom $node_bus
+    hwire m2 $node_bus $node_west $dummy_x
+    hwire m2 $output_bus [expr {$output_x - 0.8}] $output_x
+    return $output_x
+}
+
 # Gate via stack above the contact, clear of the drain and source metal.
 # Stubs on a switch contact are exactly as wide as its 0.26 um pad and start at its
 # centre, because a wider or overhanging end leaves a metal1 notch or gap under 0.18 um.
@@ -264,14 +277,7 @@ foreach name {XMCP1 XMCP2} {
     lassign [pin $name D] x y
     riser $x $y $BUS_CPS
 }
-lassign [leg XMSWP S 1 $LEG_P] x y
-riser $x $y $BUS_CPS
-lassign [leg XMSWP D -1 $LEG_P] cal_up_x y
-riser $cal_up_x $y $BUS_CAL_UP
-set dummy_p_x [u_turn XMDSWP $LEG_P]
-riser $dummy_p_x $LEG_P $BUS_CPS
-hwire m2 $BUS_CPS [lindex [pin XMCP1 D] 0] $dummy_p_x
-hwire m2 $BUS_CAL_UP [expr {$cal_up_x - 0.8}] $cal_up_x
+set cal_up_x [switch_legs XMSWP XMDSWP $LEG_P $BUS_CPS [lindex [pin XMCP1 D] 0] $BUS_CAL_UP]
 
 lassign [pin XMCP1 G] x y
 riser $x $y $BUS_INP
@@ -295,14 +301,7 @@ vwire m3 $CNS_WEST [lindex [pin XMCN1 D] 1] $BUS_CNS
 via2 $CNS_WEST $BUS_CNS
 
 set LEG_N [expr {$SWITCH_Y - 0.8}]
-lassign [leg XMSWN S 1 $LEG_N] x y
-riser $x $y $BUS_CNS
-lassign [leg XMSWN D -1 $LEG_N] cal_dn_x y
-riser $cal_dn_x $y $BUS_CAL_DN
-set dummy_n_x [u_turn XMDSWN $LEG_N]
-riser $dummy_n_x $LEG_N $BUS_CNS
-hwire m2 $BUS_CNS $CNS_WEST $dummy_n_x
-hwire m2 $BUS_CAL_DN [expr {$cal_dn_x - 0.8}] $cal_dn_x
+set cal_dn_x [switch_legs XMSWN XMDSWN $LEG_N $BUS_CNS $CNS_WEST $BUS_CAL_DN]
 
 lassign [pin XMCN1 G] x y
 stack $INP_RIGHT $y
