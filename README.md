@@ -43,10 +43,11 @@ doc/layout.rst gives its floorplan, checks and extracted wiring.
 
 ## Results
 
-The figures are simulations of the schematic (xschem leaves with estimated wire loads),
-with the modulator in Icarus through d_cosim. Nothing is extracted yet. Every figure comes
-from the whole `signoff run signoff/gavota.toml` of one .ci/run on a clean clone of the
-commit that changed the circuit last.
+The figures are simulations of the buffer with gavota_core extracted from its layout
+(capacitance only) and the six other leaves from their xschem schematics with estimated
+wire loads, with the modulator in Icarus through d_cosim. Every figure comes from the whole
+`signoff run` of signoff/gavota.toml and signoff/gavota_core.toml in one .ci/run on a clean
+clone of the commit that changed the circuit last.
 
 | row | limit | tt_27c_400mv | ss_0c_350mv | ff_70c_450mv |
 |---|---|---|---|---|
