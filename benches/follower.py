@@ -19,7 +19,7 @@ def main():
     data = read_raw(RUN, ["in", "out"])
     target = os.path.join(folder, "follower_tt.png")
     plot_waveforms({"time": data["time"], "v(in)": data["in"], "v(out)": data["out"]}, target,
-                   title="gavota follower, tt_27c_400mv, 40 mV at 100 Hz, code 8 (schematic)")
+                   title="gavota follower, tt_27c_400mv, 40 mV at 100 Hz, code 8 (core extracted)")
     print(f"follower: wrote {target}")
 
 

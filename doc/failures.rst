@@ -253,3 +253,28 @@ point left that state within 20 us and settled at +17.6 mV for the seed that had
 Fix: the trim bench takes each static state as a 0.1 ms transient from its operating point,
 averaged over the last 40 us, and the gain bench does the same over 0.6 ms. In the next
 run all 20 seeds were trimmed, between -3.25 and -0.55 mV.
+
+The extracted core overshoots the step
+--------------------------------------
+
+With gavota_core extracted from its layout in place of its schematic, the step bench gave
+39.5 % overshoot at tt_27c_400mv (rising edge) and 31.0 % at ss_0c_350mv (falling edge),
+against 12.8 % and 8.3 % with the schematic core (the previous .ci/run) and the 20 % of
+step_overshoot (.ci/run on a clean clone, whole signoff run of signoff/gavota.toml). Every other row
+stayed met. At tt the output now slews about 5 mV past the input within
+11 us of the edge (214.95 mV against 210 mV) before the comparator turns, and then settles
+at 207.3 mV, so the overshoot is a late decision and not the slow relaxation of the
+calibration current seen before.
+
+The layout runs the a_p and a_n buses side by side on metal2, 0.4 um apart, which
+extraction gives as 2.66 fF between the two decision nodes, on top of about 2 fF to the
+rails on each, so an edge on one decision node moves the other. With that
+one capacitor removed from the extracted netlist the overshoot at tt fell to 28.8 % (rising
+edge, signoff sim of the step bench with the project's own extracted netlist). With every
+capacitor between two signal nets removed and those to the rails kept, it fell to 17.8 %,
+which meets the row. The coupling between signal nets is the cause, and a_p to a_n is the
+largest part of it. The next largest are inp to inn (4.87 fF) and inp to vcmp (3.73 fF),
+whose share we did not run apart.
+
+Fix, not made yet: a_p and a_n on buses apart from each other with a rail between them,
+and inp kept away from inn and vcmp. The row is listed in signoff/pending until then.

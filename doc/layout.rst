@@ -152,6 +152,15 @@ areas of 4.29 um2 (XMDSWP on cps) and 1.54 um2 (XMDSWN on cns), against 0.68 um2
 0.10 um2 on their drain side, so the junction capacitance on cps and cns is overstated in
 the extracted netlist. We keep Magic's values.
 
+Coupling between signal nets
+----------------------------
+
+The extracted core puts 2.66 fF between a_p and a_n, whose metal2 buses run side by side
+0.4 um apart, 4.87 fF between inp and inn, and 3.73 fF between inp and vcmp. In the whole
+buffer this coupling raises the step overshoot at tt from 12.8 % to 39.5 %, and to 17.8 %
+with every capacitor between signal nets removed (doc/failures.rst). The buses are not
+moved yet, so step_overshoot is listed in signoff/pending.
+
 Planted fault
 -------------
 

@@ -51,31 +51,34 @@ clone of the commit that changed the circuit last.
 
 | row | limit | tt_27c_400mv | ss_0c_350mv | ff_70c_450mv |
 |---|---|---|---|---|
-| follower gain (follow_typical, follow_corners) | 0.95 to 1.05 | 0.974 | 0.991 | 0.964 |
-| THD, 40 mV at 100 Hz (thd_typical, thd_corners) | 3 % at tt, 5 % | 0.59 % | 1.88 % | 1.45 % |
-| THD, 60 mV (thd_60mv, stretch) | 2 % | 0.56 % | | |
-| offset at code 8 (offset_code8) | 10 mV | -2.42 mV | 3.49 mV | -2.26 mV |
-| offset after trim, 20 seeds (offset_trimmed) | 18 of 20 within 6 mV | 20 of 20, -3.25 to -0.55 mV | | |
-| closed-loop bandwidth (bandwidth) | 1 kHz | 8 kHz or more | 1769 Hz | 8 kHz or more |
-| step overshoot, worse edge (step_overshoot) | 20 % | 12.8 % | 8.30 % | 6.25 % |
-| step settling from 2 ms, worse edge (step_settle) | 2 mV | 0.05 mV | 0.01 mV | 0.71 mV |
-| start-up (startup) | 5 ms | 0.09 ms | 0.72 ms | 0.03 ms |
-| OTA power at code 8 (power, power_low stretch) | 30 nW, 15 nW | 28.6 nW | 1.48 nW | 294 nW |
-| cal_driver power from vddh | reported apart | 26.0 nW | 7.5 nW | 107 nW |
-| trim span, code 0 from code 8 (trim_span_low) | 15 mV | 19.7 mV | | |
+| follower gain (follow_typical, follow_corners) | 0.95 to 1.05 | 0.974 | 0.994 | 0.964 |
+| THD, 40 mV at 100 Hz (thd_typical, thd_corners) | 3 % at tt, 5 % | 0.65 % | 1.65 % | 1.48 % |
+| THD with the core extracted (thd_extracted, gavota_core) | 3 % | 0.65 %, held open (signoff/pending) | | |
+| THD, 60 mV (thd_60mv, stretch) | 2 % | 0.61 % | | |
+| offset at code 8 (offset_code8) | 10 mV | -2.43 mV | 1.19 mV | -2.25 mV |
+| offset after trim, 20 seeds (offset_trimmed) | 18 of 20 within 6 mV | 20 of 20, -3.16 to +0.04 mV | | |
+| closed-loop bandwidth (bandwidth) | 1 kHz | 8 kHz or more | 1659 Hz | 8 kHz or more |
+| step overshoot, worse edge (step_overshoot) | 20 % | **39.5 %, missed** | **31.0 %, missed** | 9.63 % |
+| step settling from 2 ms, worse edge (step_settle) | 2 mV | 0.06 mV | 0.04 mV | 0.68 mV |
+| start-up (startup) | 5 ms | 0.09 ms | 0.81 ms | 0.03 ms |
+| OTA power at code 8 (power, power_low stretch) | 30 nW, 15 nW | 28.6 nW | 1.47 nW | 293 nW |
+| cal_driver power from vddh | reported apart | 28.5 nW | 8.8 nW | 110 nW |
+| trim span, code 0 from code 8 (trim_span_low) | 15 mV | 19.6 mV | | |
 | trim span, code 15 from code 8 (trim_span_high) | 15 mV | 15.8 mV | | |
-| largest trim step (trim_step) | 3 mV | 2.81 mV | | |
-| output ripple at code 8 | 2 mV pp | 0.17 mV | 0.06 mV | 0.84 mV |
-| vcmp ripple at code 8 | 40 mV pp | 23.1 mV | 35.7 mV | 19.4 mV |
-| input kick, in_ripple_pp_mv | 0.5 mV pp | 0.83 mV | 0.27 mV | 2.19 mV |
-| offset with the clock stopped under reset | recorded | 17.6 mV | 10.0 mV | 20.5 mV |
+| largest trim step (trim_step) | 3 mV | 2.66 mV | | |
+| output ripple at code 8 | 2 mV pp | 0.13 mV | 0.06 mV | 0.79 mV |
+| vcmp ripple at code 8 | 40 mV pp | 24.1 mV | 38.6 mV | 19.7 mV |
+| input kick, in_ripple_pp_mv | 0.5 mV pp | 1.25 mV | 0.58 mV | 2.57 mV |
+| offset with the clock stopped under reset | recorded | 17.5 mV | 9.8 mV | 20.5 mV |
 
 The limits of the last four lines are the plan's budgets, not rows. The modulator's own
-power is not simulated, because it runs in Icarus. The 20 trimmed seeds land at codes 6
-to 9, with the gain at their code between 0.946 and 1.054 (trim bench, gain_at_code). The
+power is not simulated, because it runs in Icarus. The 20 trimmed seeds land at codes 5
+to 10, with the gain at their code between 0.948 and 1.056 (trim bench, gain_at_code). The
 gain of the static states is not yet held near one at the end codes (signoff/pending,
 calinv_gain). The rows and parts that are not met or not built are listed in
-signoff/pending with their best figure.
+signoff/pending with their best figure. The step overshoot at tt and ss was met with the
+schematic core (12.8 % and 8.3 %) and is missed with the drawn one, which doc/failures.rst
+traces in part to coupling between a_p and a_n in the layout.
 
 ![follower at tt](doc/follower_tt.png)
 
