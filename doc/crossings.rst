@@ -73,8 +73,13 @@ schematic of commit d321ded (with the wire load estimates, before the core was d
    make crossings CROSSING_BENCHES=offset CROSSING_CORNERS=ff_70c_350mv \
        CROSSING_AT="--at maxstep=1e-8" CROSSING_NAME=crossings_ff_350mv_10ns SWEEP_JOBS=1
 
-Plain ``make crossings`` runs all three benches in one call. The tables are in
-build/sweeps/ under the names given by CROSSING_NAME.
+``make crossings`` makes one signoff sim call per bench and crossing, and the table
+takes each run's figures and met or missed verdicts as signoff sim printed them. The
+tables are in build/sweeps/ under the names given by CROSSING_NAME. The runs recorded
+here were made with an earlier version of the target, which compared the figures with the
+locked limits in gavota.sweeps and judged the power row only where it is specified. signoff
+sim judges every row of a bench at the corner that it is given, so a rerun prints power
+verdicts at every crossing.
 
 Static gain
 -----------

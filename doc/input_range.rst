@@ -28,6 +28,13 @@ more points at tt, -60 and +20 mV, came from
 
 which writes build/sweeps/input_range_tt_fine.txt. No other points were run.
 
+These runs were made with an earlier version of the target, which compared the figures
+with the locked limits in gavota.sweeps. The target now makes one signoff sim call per
+point and takes the verdicts that it prints, and the range is bounded by the rows named in
+RANGE_ROWS (offset_code8 and power). signoff sim judges power at every corner that it is
+given, so a rerun reports the range at ff_70c_450mv as missed at every point, where the OTA
+draws about 290 nW.
+
 Results
 -------
 

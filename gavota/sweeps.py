@@ -1,17 +1,14 @@
 import argparse
-import math
 import re
 import sys
-import tomllib
 from pathlib import Path
 
 from .errors import MeasurementError
+from .gain import parse_values
 from .trim import MAX_CODE, within_span, zero_crossing_code
 
 SEEDS = 20
-LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 SAMPLE = re.compile(r"_sample_(\d+)$")
-VIN_OFFSET = re.compile(r"_vin_offset_(-?[0-9.e+-]+)$")
 SEED_FIGURES = ("offset_low_mv", "offset_high_mv", "offset_code8_mv", "drift_low_mv", "drift_high_mv")
 BENCH_FIGURES = {
     "gain": ("gain_code0", "gain_code8", "gain_code15", "offset_low_mv", "offset_high_mv"),
@@ -19,23 +16,10 @@ BENCH_FIGURES = {
     "step": ("overshoot_pct", "settle_error_mv"),
 }
 
-
-def read_figures(path, names):
-    """Last value of each 'name = number' line in a log, all of names required."""
-    if not path.is_file():
-        raise MeasurementError(f"{path} is missing, so the run gave no figures")
-    found = {}
-    for line in path.read_text().splitlines():
-        match = LINE.match(line)
-        if match:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                continue
-    missing = [name for name in names if name not in found or not math.isfinite(found[name])]
-    if missing:
-        raise MeasurementError(f"{path} has no value for {', '.join(missing)}")
-    return {name: found[name] for name in names}
+# SIGNOFF SIM LINES
+FIGURE_LINE = re.compile(r"(\w+) (\S+(?: \S+=\S+)*): (.*)")
+ROW_LINE = re.compile(r"row ([\w.+-]+), (met|missed|measured|not measured)( on the schematic)?: (.*)")
+LAST_LINE = "Not a sign-off. "
 
 
 def run_folders(out, bench):
@@ -45,31 +29,50 @@ def run_folders(out, bench):
     return sorted(path for path in folder.iterdir() if path.is_dir())
 
 
-def limits_by_figure(limits_path, config_paths):
-    """Rows by figure, each with the (process, vdd, temp) of its corners, or None where it holds at every corner."""
-    corners = {}
-    for path in (limits_path, *config_paths):
-        for corner in tomllib.loads(Path(path).read_text()).get("corner", []):
-            corners[corner["name"]] = (corner["process"], corner["vdd"], corner["temp"])
-    rows = {}
-    for row in tomllib.loads(Path(limits_path).read_text()).get("spec", []):
-        if row.get("stretch") or "at" in row or "samples" in row:
-            continue
-        where = None if "corners" not in row else {corners[name] for name in row["corners"]}
-        rows.setdefault(row["figure"], []).append((row, where))
-    return rows, corners
+def read_run(path):
+    """Bench, label, figure text and row verdicts that one signoff sim call printed for its single run."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing, so that signoff sim call printed nothing")
+    lines = path.read_text().splitlines()
+    if not lines or not lines[-1].startswith(LAST_LINE):
+        raise MeasurementError(f"{path} does not end with the line '{LAST_LINE.strip()}', so signoff sim stopped early")
+
+    runs, rows = [], []
+    for line in lines[:-1]:
+        row = ROW_LINE.fullmatch(line)
+        run = None if line.startswith("row ") else FIGURE_LINE.fullmatch(line)
+        if row:
+            rows.append(row.groups())
+        elif run:
+            runs.append(run.groups())
+        else:
+            raise MeasurementError(f"{path} has a line that is neither a run's figures nor a row: {line!r}")
+    if len(runs) != 1:
+        raise MeasurementError(f"{path} has {len(runs)} lines of figures, and its row verdicts need exactly one run")
+    bench, label, summary = runs[0]
+
+    # signoff sim prints each row once over all its runs and names only the worst one,
+    # so a verdict is this run's only where the row names this run and no other value
+    here = re.escape(label)
+    verdicts = []
+    for name, word, view, text in rows:
+        if not re.fullmatch(rf".* at {here}|1 of 1 runs gave no value: at {here}, .*", text):
+            raise MeasurementError(f"{path} has row {name} for another run or for several: {text!r}")
+        verdicts.append((name, word, f"{word}{view or ''}"))
+    return bench, label, summary, verdicts
 
 
-def verdicts(rows, bench, figures, condition):
-    """Met or missed for each row that reads these figures and is specified at this condition."""
-    words = []
-    for name, value in figures.items():
-        for row, where in rows.get(f"{bench}.{name}", []):
-            if where is not None and condition not in where:
-                continue
-            inside = row.get("min", -math.inf) <= value <= row.get("max", math.inf)
-            words.append(f"{row['name']} {'met' if inside else 'MISSED'}")
-    return words
+def bench_figures(bench, summary):
+    """The bench's table figures from signoff's 'name=value, ...' text, or None with the reason."""
+    if bench not in BENCH_FIGURES:
+        raise MeasurementError(f"bench {bench} has no table here, only {', '.join(BENCH_FIGURES)}")
+    names = BENCH_FIGURES[bench]
+    try:
+        values = parse_values(summary.replace(", ", "\n"), names)
+    except MeasurementError as error:
+        return None, f"{error}, signoff printed {summary!r}"
+    return {name: values[name] for name in names}, ""
 
 
 # SEED SPANS
@@ -88,7 +91,13 @@ def seed_table(out, corner):
              "seed offset_low_mv offset_high_mv offset_code8_mv crossing_code drift_low_mv drift_high_mv inside_span"]
     inside_count = 0
     for seed, path in sorted(seeds.items()):
-        values = read_figures(path / "command.log", SEED_FIGURES)
+        log = path / "command.log"
+        if not log.is_file():
+            raise MeasurementError(f"{log} is missing, so seed {seed} gave no figures")
+        try:
+            values = parse_values(log.read_text(), SEED_FIGURES)
+        except MeasurementError as error:
+            raise MeasurementError(f"{log}: {error}") from None
         low, high = values["offset_low_mv"], values["offset_high_mv"]
         inside = within_span(low, high)
         inside_count += inside
@@ -99,65 +108,72 @@ def seed_table(out, corner):
     return lines
 
 
-# CROSSINGS AND INPUT RANGE
+# CROSSINGS
 
-def bench_table(out, benches, limits, configs, label_of):
-    rows, corners = limits_by_figure(limits, configs)
-    entries, failures = [], []
-    for bench in benches:
-        for path in run_folders(out, bench):
-            corner, label, key = label_of(path.name, corners)
-            try:
-                figures = read_figures(path / "post.log", BENCH_FIGURES[bench])
-            except MeasurementError as error:
-                failures.append(str(error))
-                entries.append((key, bench, f"{label} {bench} no figures: {error}"))
-                continue
-            words = " ".join(f"{name}={value:.4g}" for name, value in figures.items())
-            judged = verdicts(rows, bench, figures, corners[corner])
-            entries.append((key, bench, f"{label} {bench} {words} | {', '.join(judged) or 'no row'}"))
-    return [line for _, _, line in sorted(entries)], failures
+def crossing_table(paths):
+    lines, failures = [], []
+    for path in paths:
+        bench, label, summary, verdicts = read_run(path)
+        figures, reason = bench_figures(bench, summary)
+        if figures is None:
+            failures.append(f"{path}: {reason}")
+            lines.append(f"{label} {bench} no figures: {reason}")
+            continue
+        words = " ".join(f"{name}={value:.4g}" for name, value in figures.items())
+        judged = ", ".join(f"{name} {status}" for name, _, status in verdicts) or "no row"
+        lines.append(f"{label} {bench} {words} | {judged}")
+    return lines, failures
 
 
-def range_met(lines):
-    """Per corner, the run inputs around vdd/2 between which every judged row was met."""
-    points = {}
-    for line in lines:
-        corner, offset, rest = line.split(" ", 2)
-        points.setdefault(corner, []).append((int(offset), " no figures: " not in rest and "MISSED" not in rest))
+# INPUT RANGE
+
+def range_table(paths, bounding):
+    runs, failures = [], []
+    for path in paths:
+        bench, label, summary, verdicts = read_run(path)
+        corner, *conditions = label.split(" ")
+        match = re.fullmatch(r"vin_offset=(-?\d+(?:\.\d*)?(?:e-?\d+)?)", " ".join(conditions))
+        if bench != "offset" or not match:
+            raise MeasurementError(f"{path} is a run of {bench} at {label}, not of offset at one vin_offset")
+        offset = round(1e3 * float(match.group(1)))
+
+        words = {name: word for name, word, _ in verdicts}
+        absent = [name for name in bounding if name not in words]
+        if absent:
+            raise MeasurementError(f"{path} has no verdict for {', '.join(absent)}")
+        figures, reason = bench_figures(bench, summary)
+        if figures is None:
+            failures.append(f"{path}: {reason}")
+            text = f"offset no figures: {reason}"
+        else:
+            judged = ", ".join(f"{name} {status}" for name, _, status in verdicts)
+            text = "offset " + " ".join(f"{name}={value:.4g}" for name, value in figures.items()) + f" | {judged}"
+        met = figures is not None and all(words[name] == "met" for name in bounding)
+        runs.append((corner, offset, met, text))
+
+    corners = list(dict.fromkeys(corner for corner, *_ in runs))
+    runs.sort(key=lambda run: (corners.index(run[0]), run[1]))
+    lines = [f"{corner} {offset:+d} {text}" for corner, offset, _, text in runs]
+    return lines + range_met(runs, corners), failures
+
+
+def range_met(runs, corners):
+    """Per corner, the run inputs around vdd/2 between which every bounding row was met."""
     summary = []
-    for corner, runs in points.items():
-        runs.sort()
-        centre = min(range(len(runs)), key=lambda index: abs(runs[index][0]))
-        if not runs[centre][1]:
-            summary.append(f"# {corner}: rows missed or no figures at {runs[centre][0]:+d} mV")
+    for corner in corners:
+        points = [(offset, met) for place, offset, met, _ in runs if place == corner]
+        centre = min(range(len(points)), key=lambda index: abs(points[index][0]))
+        if not points[centre][1]:
+            summary.append(f"# {corner}: rows missed or no figures at {points[centre][0]:+d} mV")
             continue
         low = high = centre
-        while low > 0 and runs[low - 1][1]:
+        while low > 0 and points[low - 1][1]:
             low -= 1
-        while high < len(runs) - 1 and runs[high + 1][1]:
+        while high < len(points) - 1 and points[high + 1][1]:
             high += 1
-        summary.append(f"# {corner}: rows met from {runs[low][0]:+d} to {runs[high][0]:+d} mV "
-                       f"(run at {' '.join(f'{offset:+d}' for offset, _ in runs)} mV)")
+        summary.append(f"# {corner}: rows met from {points[low][0]:+d} to {points[high][0]:+d} mV "
+                       f"(run at {' '.join(f'{offset:+d}' for offset, _ in points)} mV)")
     return summary
-
-
-def corner_label(name, corners):
-    # A run with --at conditions has them after the corner in its folder name
-    known = [corner for corner in corners if name == corner or name.startswith(corner + "_")]
-    if not known:
-        raise MeasurementError(f"run folder {name} names no known corner")
-    corner = max(known, key=len)
-    return corner, name, list(corners).index(corner)
-
-
-def vin_label(name, corners):
-    match = VIN_OFFSET.search(name)
-    corner = name[:match.start()] if match else name
-    if corner not in corners:
-        raise MeasurementError(f"run folder {name} names no known corner")
-    offset = round(1e3 * float(match.group(1))) if match else 0
-    return corner, f"{corner} {offset:+d}", (list(corners).index(corner), offset)
 
 
 def main(argv=None):
@@ -167,12 +183,11 @@ def main(argv=None):
     seeds.add_argument("out", help="folder with one signoff --out folder of trim runs for each corner")
     seeds.add_argument("corners", nargs="+")
     for name in ("benches", "input-range"):
-        command = commands.add_parser(name, help="figures and row verdicts of deck benches")
-        command.add_argument("out", help="signoff --out folder")
-        command.add_argument("benches", nargs="+")
-        command.add_argument("--limits", default="signoff/gavota.limits.toml")
-        command.add_argument("--config", action="append", default=[])
+        command = commands.add_parser(name, help="figures and row verdicts that signoff sim printed")
+        command.add_argument("runs", nargs="+", help="stdout of signoff sim, one file for each run")
         command.add_argument("--expect", type=int, required=True, help="number of runs that must give figures")
+        if name == "input-range":
+            command.add_argument("--rows", nargs="+", required=True, help="rows that bound the input range")
     args = parser.parse_args(argv)
 
     try:
@@ -180,14 +195,14 @@ def main(argv=None):
             lines = [line for corner in args.corners for line in seed_table(args.out, corner)]
             failures = []
         else:
-            label = vin_label if args.command == "input-range" else corner_label
-            lines, failures = bench_table(args.out, args.benches, args.limits, args.config, label)
-            given = sum(1 for line in lines if " no figures: " not in line)
+            if args.command == "input-range":
+                lines, failures = range_table(args.runs, args.rows)
+            else:
+                lines, failures = crossing_table(args.runs)
+            given = len(args.runs) - len(failures)
             if given != args.expect:
                 failures.append(f"{given} runs gave figures, {args.expect} were expected")
-            if args.command == "input-range":
-                lines += range_met(lines)
-    except (MeasurementError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
+    except (MeasurementError, OSError) as error:
         print(f"gavota.sweeps: error: {error}", file=sys.stderr)
         return 1
 

@@ -2,46 +2,7 @@ import pytest
 
 from gavota.sweeps import SEEDS, main
 
-LIMITS = """\
-kind = "models"
-
-[[corner]]
-name = "tt_27c_400mv"
-process = "tt"
-vdd = 0.40
-temp = 27
-
-[[corner]]
-name = "ss_0c_350mv"
-process = "ss"
-vdd = 0.35
-temp = 0
-
-[[spec]]
-name = "offset_code8"
-figure = "offset.offset_abs_mv"
-max = 10.0
-
-[[spec]]
-name = "power"
-figure = "offset.ota_power_nw"
-max = 30
-corners = ["tt_27c_400mv"]
-
-[[spec]]
-name = "power_low"
-figure = "offset.ota_power_nw"
-max = 15
-stretch = true
-corners = ["tt_27c_400mv"]
-"""
-CROSSINGS = """\
-[[corner]]
-name = "sf_27c_400mv"
-process = "sf"
-vdd = 0.40
-temp = 27
-"""
+LAST = "Not a sign-off. Schematic of gavota_core, cal_filter, sum_network, dm_chain, cm_extractor and 2 more; runs in x/spec"
 
 
 def write_seeds(out, corner, offsets):
@@ -53,17 +14,24 @@ def write_seeds(out, corner, offsets):
             "drift_low_mv = 0.01\ndrift_high_mv = -0.02\n")
 
 
-def write_offset(out, name, offset_mv, power_nw):
-    folder = out / "spec" / "offset" / name
-    folder.mkdir(parents=True)
-    (folder / "post.log").write_text(
-        f"offset_mv = {offset_mv}\noffset_abs_mv = {abs(offset_mv)}\nota_power_nw = {power_nw}\n"
-        "driver_power_nw = 20\nripple_pp_mv = 0.2\n")
+def write_offset(folder, corner, vin_offset, offset_mv, power_nw):
+    label = f"{corner} vin_offset={vin_offset}"
+    power = "met" if power_nw <= 30 else "missed"
+    path = folder / f"{corner}_vin_offset_{vin_offset}.out"
+    path.write_text("\n".join([
+        f"offset {label}: offset_mv={offset_mv}, offset_abs_mv={abs(offset_mv)}, ripple_pp_mv=0.10907, "
+        f"ota_power_nw={power_nw}, driver_power_nw=25.96, offset_stopped_mv=22.872",
+        f"row offset_code8, met on the schematic: {abs(offset_mv)} mV (at most 10) at {label}",
+        f"row power, {power} on the schematic: {power_nw} nW (at most 30) at {label}",
+        f"row power_low, missed on the schematic: {power_nw} nW (at most 15) at {label}",
+        LAST, ""]))
+    return str(path)
 
+
+# SEED SPANS
 
 def test_seed_table(tmp_path, capsys):
-    offsets = [(12.0, -12.0)] * (SEEDS - 1) + [(30.0, 2.0)]
-    write_seeds(tmp_path, "ss_0c_350mv", offsets)
+    write_seeds(tmp_path, "ss_0c_350mv", [(12.0, -12.0)] * (SEEDS - 1) + [(30.0, 2.0)])
     assert main(["seeds", str(tmp_path), "ss_0c_350mv"]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert lines[2].split() == ["1", "12.000", "-12.000", "0.000", "8.00", "0.010", "-0.020", "yes"]
@@ -77,40 +45,90 @@ def test_seed_table_needs_every_seed(tmp_path, capsys):
     assert "not 1 to" in capsys.readouterr().err
 
 
-def test_seed_table_needs_every_figure(tmp_path, capsys):
+@pytest.mark.parametrize("text, message", [
+    ("offset_low_mv = 12\n", "no value for offset_high_mv"),
+    ("offset_low_mv = 12\noffset_low_mv = 11\n", "offset_low_mv is given twice"),
+])
+def test_seed_table_needs_one_value_of_each_figure(tmp_path, capsys, text, message):
     write_seeds(tmp_path, "ss_0c_350mv", [(12.0, -12.0)] * SEEDS)
     log = tmp_path / "ss_0c_350mv" / "spec" / "trim" / "ss_0c_350mv_static_only_1.0_sample_7" / "command.log"
-    log.write_text("offset_low_mv = 12\n")
+    log.write_text(text)
     assert main(["seeds", str(tmp_path), "ss_0c_350mv"]) == 1
-    assert "no value for offset_high_mv" in capsys.readouterr().err
+    assert message in capsys.readouterr().err
 
 
-def test_input_range_verdicts(tmp_path, capsys):
-    limits = tmp_path / "limits.toml"
-    limits.write_text(LIMITS)
-    write_offset(tmp_path, "tt_27c_400mv_vin_offset_-0.04", 3.0, 25.0)
-    write_offset(tmp_path, "tt_27c_400mv_vin_offset_0.08", -12.0, 40.0)
-    write_offset(tmp_path, "ss_0c_350mv_vin_offset_0.04", 2.0, 40.0)
-    assert main(["input-range", str(tmp_path), "offset", "--limits", str(limits), "--expect", "3"]) == 0
+# CROSSINGS
+
+def test_crossing_verdicts_as_printed(tmp_path, capsys):
+    step = tmp_path / "step.out"
+    step.write_text("\n".join([
+        "step ss_0c_450mv: overshoot_pct=59.19, settle_error_mv=0.02963, overshoot_rise_pct=59.19",
+        "row step_overshoot, missed on the schematic: 59.19 % (at most 20) at ss_0c_450mv",
+        "row step_settle, met on the schematic: 0.02963 mV (at most 2) at ss_0c_450mv",
+        LAST]))
+    gain = tmp_path / "gain.out"
+    gain.write_text("gain ss_0c_450mv: gain_code0=1.053, gain_code8=1.006, gain_code15=0.9656, "
+                    f"offset_low_mv=12.12, offset_high_mv=-16.57\n{LAST}\n")
+    assert main(["benches", str(gain), str(step), "--expect", "2"]) == 0
+    assert capsys.readouterr().out.splitlines() == [
+        "ss_0c_450mv gain gain_code0=1.053 gain_code8=1.006 gain_code15=0.9656 offset_low_mv=12.12 "
+        "offset_high_mv=-16.57 | no row",
+        "ss_0c_450mv step overshoot_pct=59.19 settle_error_mv=0.02963 "
+        "| step_overshoot missed on the schematic, step_settle met on the schematic"]
+
+
+# INPUT RANGE
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_input_range(tmp_path, capsys, order):
+    runs = [write_offset(tmp_path, "tt_27c_400mv", -0.04, -1.569, 28.64),
+            write_offset(tmp_path, "tt_27c_400mv", 0.01, -2.6, 28.61),
+            write_offset(tmp_path, "tt_27c_400mv", 0.04, -3.609, 38.37)]
+    assert main(["input-range", *runs[::order], "--rows", "offset_code8", "power", "--expect", "3"]) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert lines[0].startswith("tt_27c_400mv -40 offset ") and lines[0].endswith("| offset_code8 met, power met")
-    assert lines[1].startswith("tt_27c_400mv +80 ") and lines[1].endswith("| offset_code8 MISSED, power MISSED")
-    assert lines[2].startswith("ss_0c_350mv +40 ") and lines[2].endswith("| offset_code8 met")
-    assert lines[3:] == ["# tt_27c_400mv: rows met from -40 to -40 mV (run at -40 +80 mV)",
-                         "# ss_0c_350mv: rows met from +40 to +40 mV (run at +40 mV)"]
+    assert lines[0] == ("tt_27c_400mv -40 offset offset_mv=-1.569 offset_abs_mv=1.569 ota_power_nw=28.64 "
+                        "driver_power_nw=25.96 ripple_pp_mv=0.1091 | offset_code8 met on the schematic, "
+                        "power met on the schematic, power_low missed on the schematic")
+    assert lines[1].startswith("tt_27c_400mv +10 offset ")
+    assert lines[2].startswith("tt_27c_400mv +40 offset ") and "power missed" in lines[2]
+    assert lines[3:] == ["# tt_27c_400mv: rows met from -40 to +10 mV (run at -40 +10 +40 mV)"]
 
 
-def test_crossing_without_figures_fails(tmp_path, capsys):
-    limits = tmp_path / "limits.toml"
-    limits.write_text(LIMITS)
-    crossings = tmp_path / "crossings.toml"
-    crossings.write_text(CROSSINGS)
-    write_offset(tmp_path, "sf_27c_400mv", 1.0, 20.0)
-    (tmp_path / "spec" / "offset" / "tt_27c_400mv").mkdir()
-    arguments = ["benches", str(tmp_path), "offset", "--limits", str(limits), "--config", str(crossings)]
-    assert main([*arguments, "--expect", "2"]) == 1
+def test_input_range_run_without_figures(tmp_path, capsys):
+    label = "tt_27c_400mv vin_offset=-0.08"
+    fault = "ngspice: timestep too small; see build/sweeps/input_range/x/spec/offset/x/run.log"
+    void = tmp_path / "void.out"
+    void.write_text("\n".join([f"offset {label}: {fault}"] + [
+        f"row {row}, not measured: 1 of 1 runs gave no value: at {label}, {fault}"
+        for row in ("offset_code8", "power", "power_low")] + [LAST]))
+    run = write_offset(tmp_path, "tt_27c_400mv", 0.0, -2.421, 28.61)
+    assert main(["input-range", str(void), run, "--rows", "offset_code8", "power", "--expect", "2"]) == 1
     captured = capsys.readouterr()
-    assert "sf_27c_400mv offset offset_mv=1 " in captured.out
-    assert captured.out.splitlines()[1].endswith("| offset_code8 met")
-    assert "tt_27c_400mv offset no figures" in captured.out
+    assert captured.out.splitlines()[0].startswith("tt_27c_400mv -80 offset no figures: no value for offset_mv")
+    assert captured.out.splitlines()[-1] == "# tt_27c_400mv: rows met from +0 to +0 mV (run at -80 +0 mV)"
     assert "1 runs gave figures, 2 were expected" in captured.err
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("mV (at most 10) at tt_27c_400mv", "mV (at most 10) at ss_0c_350mv"),
+     "row offset_code8 for another run"),
+    (lambda text: text.replace("vin_offset=0.04\nrow power,", "vin_offset=0.04; 2 values from 0.6 to 3.6\nrow power,"),
+     "row offset_code8 for another run or for several"),
+    (lambda text: text.split("\n", 1)[1], "has 0 lines of figures"),
+    (lambda text: text.replace(LAST, ""), "signoff sim stopped early"),
+    (lambda text: text.replace(LAST, "note: a line of another kind\n" + LAST), "neither a run's figures nor a row"),
+])
+def test_input_range_line_not_placed(tmp_path, capsys, change, message):
+    run = write_offset(tmp_path, "tt_27c_400mv", 0.04, -3.609, 38.37)
+    with open(run) as stream:
+        text = stream.read()
+    with open(run, "w") as stream:
+        stream.write(change(text))
+    assert main(["input-range", run, "--rows", "offset_code8", "power", "--expect", "1"]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == "" and message in captured.err
+
+
+def test_input_range_missing_run(tmp_path, capsys):
+    assert main(["input-range", str(tmp_path / "absent.out"), "--rows", "power", "--expect", "1"]) == 1
+    assert "absent.out is missing" in capsys.readouterr().err
