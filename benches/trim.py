@@ -63,7 +63,7 @@ save v(in) v(out) v(stream) v(vddh)
 * loop leaves that state within 20 us.
 
 * CAL_G LOW, CODE 0
-tran 1u %(static).6g 0 %(static_step)s
+tran 1u %(static).6g 0 %(time_step)s
 set low_plot = $curplot
 let offset = v(out) - v(in)
 meas tran offset_low avg offset from=%(static_from).6g to=%(static).6g
@@ -72,7 +72,7 @@ print offset_low
 * CAL_G HIGH, AS CODE 16 WOULD GIVE
 alterparam stream_level = 1
 reset
-tran 1u %(static).6g 0 %(static_step)s
+tran 1u %(static).6g 0 %(time_step)s
 set high_plot = $curplot
 let offset = v(out) - v(in)
 meas tran offset_high avg offset from=%(static_from).6g to=%(static).6g
@@ -99,7 +99,7 @@ alterparam static_stream = 0
 alterparam delta = 0
 alterparam code = $&code
 reset
-tran 1u %(stop).6g 0 50n
+tran 1u %(stop).6g 0 %(time_step)s
 set tran_plot = $curplot
 let offset = v(out) - v(in)
 let share = v(stream) / v(vddh)
@@ -138,7 +138,7 @@ SETTLE_VALUES = ("offset_low", "offset_high", "offset_low_early", "offset_high_e
 GAIN_BLOCK = """\
 alterparam delta = %(delta).6g
 reset
-tran 1u %(static).6g 0 50n
+tran 1u %(static).6g 0 %(time_step)s
 set %(state)s_%(point)s_plot = $curplot
 meas tran in_%(state)s_%(point)s avg v(in) from=%(static_from).6g to=%(static).6g
 meas tran out_%(state)s_%(point)s avg v(out) from=%(static_from).6g to=%(static).6g
@@ -147,8 +147,6 @@ print in_%(state)s_%(point)s out_%(state)s_%(point)s
 """
 STATIC_RUN = 100e-6  # each static state, from its operating point
 STATIC_AVERAGE = 40e-6
-STATIC_STEP = "50n"
-FAST_STEP = "10n"  # above 0.425 V, as in offset.sp
 # Static-only runs below 0.375 V last 1 ms, because at ss some seeds still sit at the
 # latched operating point (output near 0.1 V) after 100 us
 SLOW_STATIC_RUN = 1e-3
@@ -194,7 +192,7 @@ def shared_source(relative):
     return f"* {relative}\n{text.rstrip()}\n"
 
 
-def gain_points(static, static_from):
+def gain_points(static, static_from, step):
     # Four static runs at vdd/2 -+ STEP/2, high state first, because the offsets leave
     # stream_level at 1
     blocks = []
@@ -205,11 +203,19 @@ def gain_points(static, static_from):
         for point in points:
             delta = -STEP / 2 if point == "minus" else STEP / 2
             blocks.append(GAIN_BLOCK % {"delta": delta, "static": static, "static_from": static_from,
-                                        "state": state, "point": point})
+                                        "time_step": step, "state": state, "point": point})
     return "".join(blocks)
 
 
-def write_deck(run_dir, settle, static=STATIC_RUN, average=STATIC_AVERAGE, step=STATIC_STEP, states_only=False):
+def time_step(vdd):
+    """Time step cap of every transient: a corner's maxstep, else the decks' rule on vdd."""
+    given = os.environ.get("SIGNOFF_MAXSTEP")
+    if given:
+        return given
+    return "10n" if vdd > 0.425 else "50n"
+
+
+def write_deck(run_dir, settle, step, static=STATIC_RUN, average=STATIC_AVERAGE, states_only=False):
     template = STATIC_DECK + SETTLE_DECK if states_only else DECK
     deck = template % {
         "header": environment("SIGNOFF_HEADER"),
@@ -220,11 +226,11 @@ def write_deck(run_dir, settle, static=STATIC_RUN, average=STATIC_AVERAGE, step=
         "settle": settle,
         "stop": settle + MEASURED_PERIODS * PERIOD,
         "static": static,
-        "static_step": step,
+        "time_step": step,
         "early_from": static / 2 - average,
         "early_to": static / 2,
         "static_from": static - average,
-        "gain_points": gain_points(static, static - average),
+        "gain_points": gain_points(static, static - average, step),
     }
     path = run_dir / "trim.sp"
     path.write_text(deck)
@@ -245,6 +251,9 @@ def run_ngspice(run_dir, deck):
     errors = [line for line in result.stderr.splitlines() if line.lower().startswith("error")]
     if errors:
         raise BenchError(f"ngspice reported {errors[0]!r}, see {log}")
+    for line in log.read_text().splitlines():
+        if any(abort in line for abort in ABORTS):
+            raise BenchError(f"a transient stopped early ({line.strip()!r}), see {log}")
     for line in (result.stdout + result.stderr).splitlines():
         if any(failure in line for failure in COSIM_FAILURES):
             raise BenchError(f"the modulator did not run ({line.strip()!r}), see {log}")
@@ -270,13 +279,9 @@ def parse(output, log, names=VALUES, plot_count=STATIC_PLOTS + 1):
 
 
 def static_offsets(run_dir, vdd):
-    step = FAST_STEP if vdd > 0.425 else STATIC_STEP
     static, average = (SLOW_STATIC_RUN, SLOW_STATIC_AVERAGE) if vdd < 0.375 else (STATIC_RUN, STATIC_AVERAGE)
-    deck = write_deck(run_dir, 0, static, average, step, states_only=True)
+    deck = write_deck(run_dir, 0, time_step(vdd), static, average, states_only=True)
     output, log = run_ngspice(run_dir, deck)
-    for line in log.read_text().splitlines():
-        if any(abort in line for abort in ABORTS):
-            raise BenchError(f"a static transient stopped early ({line.strip()!r}), see {log}")
     values = parse(output, log, SETTLE_VALUES, 2)
 
     offset_low = 1e3 * values["offset_low"]
@@ -299,7 +304,7 @@ def main():
     # The transient starts from the static operating point, and the trim settled within 0.15 ms at tt
     settle = 5e-3 if vdd < 0.375 else 0.4e-3
 
-    deck = write_deck(run_dir, settle)
+    deck = write_deck(run_dir, settle, time_step(vdd))
     output, log = run_ngspice(run_dir, deck)
     values = parse(output, log)
 

@@ -199,12 +199,15 @@ elsewhere.
      - 0.29
      - offset_code8 met, power met
 
-At ff_70c_350mv the offset bench keeps its steps at 50 ns, because the deck caps them at
+At ff_70c_350mv the offset bench kept its steps at 50 ns, because the deck caps them at
 10 ns only above 0.425 V. ngspice stopped there at 6.57 ms with timestep too small on node
 in, during the hold after reset, and signoff voided the run. The run was repeated with the
 deck's maxstep parameter set to 10 ns from the command line, as the bench uses at
-ff_70c_450mv. The bench itself was not changed, so CI would meet the same failure at this
-crossing.
+ff_70c_450mv. The crossing configuration now sets maxstep to 10 ns at ff_70c_350mv itself,
+and the offset bench gave the same -3.70 mV and 104 nW through it (schematic, ``make
+crossings CROSSING_BENCHES=offset CROSSING_CORNERS=ff_70c_350mv
+CROSSING_NAME=crossings_ff_350mv_maxstep SWEEP_JOBS=1``). The decks themselves are
+unchanged, and the three corners of CI do not reach this case.
 
 Two figures outside the rows are worth noting:
 
@@ -265,6 +268,21 @@ Both misses come from the rising edge:
   of the 20 mV step, so the row is missed on either reading. The falling edge overshoots
   by 0.07 %.
 
+The crossing configuration now gives ss_0c_450mv the 5 ms settling of the slow corner.
+With the 50 ns cap the step deck then stopped at the falling edge (7.6 ms) with timestep
+too small at the vddh source, and with a 20 ns cap, which the configuration also sets, it
+finished. The overshoot was 0.55 % (rising edge) and the settling error 0.02 mV, so
+step_overshoot is met there (schematic, ``signoff sim
+signoff/crossings/gavota_crossings.toml step --corner ss_0c_450mv --at maxstep=2e-8
+--schematic``, before the cap went into the configuration).
+
+With gavota_core extracted from its present layout, the step at tt_27c_400mv_bcs
+overshoots by 30.7 % on the rising edge (``signoff sim
+signoff/crossings/gavota_crossings.toml step --corner tt_27c_400mv_bcs``), against 19.2 %
+at tt_27c_400mv. The passives' bcs corner makes the overshoot at tt worse with either view
+of the core, and doc/failures.rst traces the overshoot at tt to the return of the code-8
+offset after the step.
+
 Summary
 -------
 
@@ -272,7 +290,9 @@ Every bench gave figures at every crossing, except the offset bench at ff_70c_35
 its own 50 ns steps, which gave figures with 10 ns steps. Of the rows that were judged,
 these were missed:
 
-- step_overshoot at ss_0c_450mv (59.2 %) and at tt_27c_400mv_bcs (23.5 %).
+- step_overshoot at ss_0c_450mv (59.2 %) and at tt_27c_400mv_bcs (23.5 %). With the
+  slow corner's settling and a 20 ns cap, ss_0c_450mv meets it (0.55 %), and with the
+  extracted core tt_27c_400mv_bcs misses it by more (30.7 %).
 
 offset_code8 and step_settle were met at every crossing, and power at both tt crossings.
 The thd, bandwidth and startup benches were not run at the crossings.

@@ -254,27 +254,51 @@ Fix: the trim bench takes each static state as a 0.1 ms transient from its opera
 averaged over the last 40 us, and the gain bench does the same over 0.6 ms. In the next
 run all 20 seeds were trimmed, between -3.25 and -0.55 mV.
 
-The extracted core overshoots the step
---------------------------------------
+The extracted core overshot the step
+------------------------------------
 
-With gavota_core extracted from its layout in place of its schematic, the step bench gave
-39.5 % overshoot at tt_27c_400mv (rising edge) and 31.0 % at ss_0c_350mv (falling edge),
-against 12.8 % and 8.3 % with the schematic core (the previous .ci/run) and the 20 % of
-step_overshoot (.ci/run on a clean clone, whole signoff run of signoff/gavota.toml). Every other row
-stayed met. At tt the output now slews about 5 mV past the input within
-11 us of the edge (214.95 mV against 210 mV) before the comparator turns, and then settles
-at 207.3 mV, so the overshoot is a late decision and not the slow relaxation of the
-calibration current seen before.
+With gavota_core extracted from its first layout in place of its schematic, the step bench
+gave 39.5 % overshoot at tt_27c_400mv (rising edge) and 31.0 % at ss_0c_350mv (falling
+edge), against 12.8 % and 8.3 % with the schematic core and the 20 % of step_overshoot
+(.ci/run on a clean clone of commit "List step_overshoot as missed with the extracted
+core"). Every other row stayed met.
 
-The layout runs the a_p and a_n buses side by side on metal2, 0.4 um apart, which
-extraction gives as 2.66 fF between the two decision nodes, on top of about 2 fF to the
-rails on each, so an edge on one decision node moves the other. With that
-one capacitor removed from the extracted netlist the overshoot at tt fell to 28.8 % (rising
-edge, signoff sim of the step bench with the project's own extracted netlist). With every
-capacitor between two signal nets removed and those to the rails kept, it fell to 17.8 %,
-which meets the row. The coupling between signal nets is the cause, and a_p to a_n is the
-largest part of it. The next largest are inp to inn (4.87 fF) and inp to vcmp (3.73 fF),
-whose share we did not run apart.
+That layout ran the a_p and a_n buses side by side on metal2, 0.4 um apart, and took both
+nets to the far end of the nMOS strips, so extraction gave 5.3 fF of wiring on each
+decision node, 2.66 fF of it between the two. Removing that one capacitor from the
+extracted netlist gave 28.8 % at tt, and removing every capacitor between a_p or a_n and a
+signal net gave 17.8 % (rising edge, signoff sim of the step bench on hand-edited copies
+of the extracted netlist). Removing instead the capacitors between inp and inn, vcmp,
+cal_g and cal_gb gave 31.3 %.
 
-Fix, not made yet: a_p and a_n on buses apart from each other with a rail between them,
-and inp kept away from inn and vcmp. The row is listed in signoff/pending until then.
+The two corners fail in different ways. At ss the output starts to fall 10 to 30 us after
+the input, slews at 0.36 V/ms and passes the input by about 4 mV before the decision
+turns, so the overshoot is slew times the delay of the a_n decision. At tt the fast loop
+carries the output up to the input level or past it (211.3 mV against an input of 210 mV),
+and the code-8 offset of -2.6 mV then returns over about 100 us as the calibration averager
+follows the new level, so most of the overshoot is that relaxation. How far the fast loop
+goes depends on the loads of a_p and a_n, but not in a simple way. On the first layout
+below, 1 fF less on a_p gave 1.2 % at tt and 21.1 % at ss, and 1 fF less on a_n gave
+42.6 % at tt and 17.4 % at ss. On the third, with both nodes made equal at 2.0 fF or at
+2.8 fF, tt gave 18.7 % and 21.1 % (hand-edited extracted netlists, tt only). Moving the
+step by 7 us and 13 us against the stream gave 20.8 % and 21.1 % at tt on the first
+layout, so the figure is not an accident of the step's timing.
+
+Fix, in three layouts (step bench at tt and ss, each run with the project's extracted
+netlist of that layout):
+
+- The a_p and a_n buses 1.0 um apart, and the strips moved west so that their right-hand
+  terminals, used as drains, sit under the middle of the pMOS row. Wiring on a_p 3.3 fF
+  and on a_n 2.3 fF. Overshoot 20.5 % at tt (rising) and 21.0 % at ss (falling), still
+  missed. The inp bus was also taken away from inn, vcmp and the switch gates.
+- Each pMOS of the pair takes its inner terminal as its drain, so the a_p bus shrinks to
+  8.4 um and the a_n bus to 1.2 um. Wiring on a_p 2.9 fF and on a_n 1.7 fF. Overshoot
+  19.2 % at tt (rising), 19.0 % at ss (falling) and 8.8 % at ff (rising), met. This is
+  the layout that is kept.
+- The same with the two buses swapped in height and the strips in the order N P P N, to
+  bring a_p closer to a_n (2.8 and 2.0 fF). Overshoot 19.4 % at tt and 19.5 % at ss, no
+  better.
+
+The row is met by less than 1 percentage point at tt and ss. A wider margin needs a
+shorter decision path at ss or a code-8 offset nearer zero at tt, which are changes to the
+circuit and not to the layout.

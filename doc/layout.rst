@@ -8,7 +8,7 @@ sg13_lv_pmos and sg13_lv_nmos generator cells and draws the wiring, ties and por
 itself. ``make layout`` writes build/layout/gavota_core.gds, and ``make layout-png`` draws
 doc/gavota_core_layout.png from it.
 
-The cell is 45.6 um by 19.5 um (889.2 um2) and contains the 20 devices of
+The cell is 55.9 um by 20.9 um (1168.3 um2) and contains the 20 devices of
 xschem/gavota_core.sch.
 
 .. image:: gavota_core_layout.png
@@ -21,14 +21,19 @@ below it.
 
 - The pMOS row of the pair is placed at a 3.6 um pitch in the order D P N N P D (XMPD1,
   XMP1PA, XMP1NA, XMP1NB, XMP1PB, XMPD2), so both inverters have their centroid at the
-  middle of the row and every active device has a neighbour on each side.
+  middle of the row and every active device has a neighbour on each side. Each active
+  device takes its terminal nearer the middle as its drain, so a_p spans 8.4 um between
+  XMP1PA and XMP1PB and a_n only 1.2 um between XMP1NA and XMP1NB.
 - The nMOS devices are 20 um long and 0.15 um wide, so each lies as a horizontal strip.
   The six strips of the pair are stacked at a 1.2 um pitch in the same order (XMND1,
   XMN1PA, XMN1NA, XMN1NB, XMN1PB, XMND2), which puts the common centroid on the vertical
-  axis.
+  axis. The strips lie west of the pMOS row's middle, with their right-hand terminals
+  (the drains) at x = 7.8 um under the middle of the row and their left-hand terminals on
+  the vss spine.
 - The dummies at the ends of both groups have gate, drain and source on their own rail.
   The pMOS dummies are tied to the n-tap (vdd), and the nMOS dummies to the metal1 spine
-  that carries vss down to the p-tap. LVS drops them as shorted dummies.
+  that carries vss down to the p-tap at the strips' west end. LVS drops them as shorted
+  dummies.
 - CALINV continues the pMOS row to the right (XMCP1 on inp, XMCP2 on vcmp), followed by
   the gating switch XMSWP and its dummy switch XMDSWP on cps. Its nMOS halves XMCN1 and
   XMCN2 are two more strips to the right of the pair, with XMSWN and XMDSWN below them on
@@ -39,6 +44,14 @@ below it.
 Metal1 stays on the devices, metal2 runs horizontally and metal3 vertically, so buses and
 risers meet only at vias. The switches' drain and source contacts are only 0.51 um apart,
 so each is carried out sideways on metal1 before it is lifted to metal2.
+
+The wiring keeps the two decision nodes light and apart, because the step overshoot
+follows their capacitance (doc/failures.rst). The a_n bus (y = -2.3 um) and the a_p bus
+(y = -3.6 um) overlap over 1.2 um only, and their metal3 drops to the strips are 2 um
+apart. The inp bus lies 1.4 um or more, centre to centre, from the inn, vcmp and switch
+gate buses. inp
+lands on the calibration nMOS XMCN1 at the west end of its strip, so the inp bus ends at
+XMCP1 and stays clear of the cal_g and cal_gb risers, and vcmp lands at the east end.
 
 Every port is labelled on metal in the top cell.
 
@@ -93,16 +106,17 @@ layout first.
    * - lvs
      - 20 devices and 11 ports match
    * - pex
-     - 58.87 fF of wiring capacitance, no resistors (parasitics = "c")
+     - 52.0 fF of wiring capacitance, no resistors (parasitics = "c")
    * - faults
      - core_dummy caught by lvs
    * - spec
-     - thd_extracted 0.652 % at tt_27c_400mv (at most 3 %), failed as "no layout yet"
+     - thd_extracted 0.534 % at tt_27c_400mv (at most 3 %), held open as "no layout yet"
 
 The thd_extracted row runs the thd bench (40 mV peak at 100 Hz, code 8, stream running)
 on the whole follower with gavota_core replaced by its extracted netlist. THD at tt is
-0.652 % at a gain of 0.974, against 0.609 % at the same gain with every leaf from its
-schematic (``signoff sim signoff/gavota_core.toml thd --corner tt_27c_400mv --schematic``).
+0.534 % at a gain of 0.974. The first layout gave 0.652 %, against 0.609 % at the same
+gain with every leaf from its schematic (``signoff sim signoff/gavota_core.toml thd
+--corner tt_27c_400mv --schematic``, run once on that layout's commit).
 The other six leaves of the bench are still simulated from their schematics, and
 signoff fails a row whose bench holds any leaf without a layout, so the figure is reported
 as spec.thd_extracted.schematic and the row stays failed until those leaves are drawn.
@@ -117,35 +131,36 @@ is the sum of the extracted capacitors that touch it.
    * - Node
      - Wiring (fF)
    * - vss
-     - 30.38
+     - 31.18
    * - inp
-     - 27.73
+     - 22.58
    * - inn
-     - 13.29
+     - 11.99
    * - vdd
-     - 11.18
+     - 11.03
    * - vcmp
-     - 9.82
-   * - a_p
-     - 5.32
-   * - a_n
-     - 5.27
+     - 8.10
    * - cps
-     - 3.64
-   * - cal_g
-     - 2.95
-   * - cal_gb
-     - 2.86
+     - 3.76
+   * - a_p
+     - 2.89
    * - cns
-     - 2.86
+     - 2.85
+   * - cal_gb
+     - 2.78
+   * - cal_g
+     - 2.66
+   * - a_n
+     - 1.74
    * - cal_up
      - 1.62
    * - cal_dn
      - 0.81
 
-The two outputs of the pair (a_p and a_n) agree within 1 %. inp carries about twice the
-wiring of inn, because its bus also reaches CALINV at the far end of the cell, and 4.9 fF
-of it couples to inn.
+a_p carries 1.2 fF more wiring than a_n, because its two drains are the outer ones of the
+pMOS row. inp carries about twice the wiring of inn, because its bus also reaches CALINV,
+and 3.1 fF of it couples to inn. Both inputs are driven from low impedances in the
+buffer (the 1 pF source node and the 40 pF output), so that coupling hardly moves them.
 
 Note that Magic gives the dummy switches, whose drain and source are one net, source
 areas of 4.29 um2 (XMDSWP on cps) and 1.54 um2 (XMDSWN on cns), against 0.68 um2 and
@@ -155,11 +170,12 @@ the extracted netlist. We keep Magic's values.
 Coupling between signal nets
 ----------------------------
 
-The extracted core puts 2.66 fF between a_p and a_n, whose metal2 buses run side by side
-0.4 um apart, 4.87 fF between inp and inn, and 3.73 fF between inp and vcmp. In the whole
-buffer this coupling raises the step overshoot at tt from 12.8 % to 39.5 %, and to 17.8 %
-with every capacitor between signal nets removed (doc/failures.rst). The buses are not
-moved yet, so step_overshoot is listed in signoff/pending.
+The first layout put 2.66 fF between a_p and a_n, whose metal2 buses ran side by side 0.4 um
+apart, and 5.3 fF of wiring on each, which raised the step overshoot at tt from 12.8 % to
+39.5 %. The present layout keeps 0.47 fF between them, with 2.9 fF of wiring on a_p and
+1.7 fF on a_n, and the overshoot is 19.2 % at tt and 19.0 % at ss (doc/failures.rst).
+Taking inp away from the switch gates also cut the coupling of cal_g and cal_gb into inp
+from 0.69 and 0.61 fF to 0.05 and 0.03 fF.
 
 Planted fault
 -------------

@@ -14,6 +14,9 @@ BENCH_FIGURES = {
     "gain": ("gain_code0", "gain_code8", "gain_code15", "offset_low_mv", "offset_high_mv"),
     "offset": ("offset_mv", "offset_abs_mv", "ota_power_nw", "driver_power_nw", "ripple_pp_mv"),
     "step": ("overshoot_pct", "settle_error_mv"),
+    "bandwidth": ("bw_hz",),
+    "startup": ("startup_ms",),
+    "thd": ("thd_pct", "gain"),
 }
 
 # SIGNOFF SIM LINES

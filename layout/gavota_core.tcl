@@ -128,35 +128,38 @@ snap internal
 set PITCH 3.6
 set NTAP_Y -1.4
 set BUS_A_N -2.3
-set BUS_A_P -3.0
+set BUS_A_P -3.6
 set BUS_CPS -2.3
 set BUS_CAL_UP -3.0
 set STRIP_TOP -4.6
 set STRIP_PITCH 1.2
-set STRIP_X 9.0
+set STRIP_X -2.4
 set CAL_STRIP_X 32.0
 set SWITCH_Y -7.6
 set BUS_CNS -9.4
 set BUS_CAL_DN -10.1
 set PTAP_Y -11.6
-set BUS_INN 5.4
+set BUS_INN 4.7
 set BUS_VCMP 5.4
-set BUS_INP 6.1
-set BUS_CAL_G 6.8
-set BUS_CAL_GB 7.5
+set BUS_INP 6.8
+set BUS_CAL_G 8.2
+set BUS_CAL_GB 8.9
 
-set INP_LEFT 8.2
-set INN_LEFT 8.9
-set A_P_WEST -2.2
-set A_N_WEST -2.8
+set INP_LEFT 2.4
+set INN_LEFT -2.6
+set A_P_DOWN 7.0
+set A_N_DOWN 9.0
 set CNS_WEST 20.8
-set INP_RIGHT 39.9
-set VCMP_RIGHT 40.6
+set INP_RIGHT 22.8
+set VCMP_RIGHT 41.1
 
 # INPUT PAIR PMOS ROW
 # Common centroid along the row: dummy, INV1P, INV1N, INV1N, INV1P, dummy
 set pair_names {XMPD1 XMP1PA XMP1NA XMP1NB XMP1PB XMPD2}
 set pair_roles {dummy p n n p dummy}
+# Each active device's drain is its terminal nearer the middle, which keeps the a_p and a_n buses short
+set pair_drains {- S S D D -}
+set pair_sources {S D D S S S}
 for {set column 0} {$column < 6} {incr column} {
     device [lindex $pair_names $column] sg13_lv_pmos 2.4 2 [expr {$column * $PITCH}] 1.2
 }
@@ -176,7 +179,7 @@ for {set row 0} {$row < 6} {incr row} {
 }
 
 # CALIBRATION NMOS
-device XMCN1 sg13_lv_nmos 0.15 20 $CAL_STRIP_X $STRIP_TOP polycov 90
+device XMCN1 sg13_lv_nmos 0.15 20 $CAL_STRIP_X $STRIP_TOP polycov 95
 device XMCN2 sg13_lv_nmos 0.15 20 $CAL_STRIP_X [expr {$STRIP_TOP - $STRIP_PITCH}] polycov 90
 device XMSWN sg13_lv_nmos 0.3 0.13 36.4 $SWITCH_Y
 device XMDSWN sg13_lv_nmos 0.15 0.13 38.6 $SWITCH_Y
@@ -186,11 +189,11 @@ device XMDSWN sg13_lv_nmos 0.15 0.13 38.6 $SWITCH_Y
 # Only vss taps the substrate.
 rect nwell -2.1 -1.9 35.0 4.6
 tap nsc nsd -1.5 34.4 $NTAP_Y
-tap psc psd -1.5 42.5 $PTAP_Y
+tap psc psd -13.2 42.5 $PTAP_Y
 
 # PMOS SOURCES AND DUMMIES
-foreach name {XMPD1 XMP1PA XMP1NA XMP1NB XMP1PB XMPD2 XMCP1 XMCP2} {
-    lassign [pin $name S] x y
+foreach name [concat $pair_names {XMCP1 XMCP2}] terminal [concat $pair_sources {S S}] {
+    lassign [pin $name $terminal] x y
     vwire m1 $x $y $NTAP_Y 0.26
 }
 foreach name {XMPD1 XMPD2} {
@@ -206,7 +209,7 @@ for {set column 0} {$column < 6} {incr column} {
     set name [lindex $pair_names $column]
     set role [lindex $pair_roles $column]
     if {$role eq "dummy"} continue
-    lassign [pin $name D] x y
+    lassign [pin $name [lindex $pair_drains $column]] x y
     lassign [pin $name G] gate_x gate_y
     if {$role eq "p"} {
         riser $x $y $BUS_A_P
@@ -218,30 +221,31 @@ for {set column 0} {$column < 6} {incr column} {
 }
 
 # INPUT PAIR NMOS
-# Sources on one metal1 spine down to the p-tap. A dummy's drain reaches the spine
-# through its own gate contact.
-lassign [pin XMND1 S] spine_x spine_top
+# The strips' right-hand terminals are the drains, so the strips sit west of the pMOS
+# row's middle and a_n stays short. Their left-hand terminals are on one metal1 spine
+# down to the p-tap. A dummy's right-hand terminal reaches the spine through its own gate.
+lassign [pin XMND1 D] spine_x spine_top
 set spine_top [lindex [pin XMND1 G] 1]
 vwire m1 $spine_x $spine_top $PTAP_Y
 for {set row 0} {$row < 6} {incr row} {
     set name [lindex $strip_names $row]
     set role [lindex $pair_roles $row]
-    lassign [pin $name D] x y
+    lassign [pin $name S] x y
     lassign [pin $name G] gate_x gate_y
     switch $role {
         dummy {
-            rect m1 [expr {$x - 0.15}] [expr {$y - 0.105}] [expr {$x + 1.6}] [expr {$gate_y + 0.1}]
+            rect m1 [expr {$x + 0.15}] [expr {$y - 0.105}] [expr {$x - 1.6}] [expr {$gate_y + 0.1}]
         }
         p {
             via1 $x $y
-            hwire m2 $y $x $A_P_WEST
-            via2 $A_P_WEST $y
+            hwire m2 $y $x $A_P_DOWN
+            via2 $A_P_DOWN $y
             stack $INP_LEFT $gate_y
         }
         n {
             via1 $x $y
-            hwire m2 $y $x $A_N_WEST
-            via2 $A_N_WEST $y
+            hwire m2 $y $x $A_N_DOWN
+            via2 $A_N_DOWN $y
             stack $INN_LEFT $gate_y
         }
     }
@@ -249,24 +253,24 @@ for {set row 0} {$row < 6} {incr row} {
 
 proc tie_gate {name spine_x} {
     lassign [pin $name G] gate_x gate_y
-    rect m1 [expr {$gate_x + 8.5}] [expr {$gate_y - 0.1}] $spine_x [expr {$gate_y + 0.1}]
+    rect m1 [expr {$gate_x - 8.5}] [expr {$gate_y - 0.1}] $spine_x [expr {$gate_y + 0.1}]
 }
 
 tie_gate XMND1 $spine_x
 tie_gate XMND2 $spine_x
 
 # INPUT PAIR NETS
-hwire m2 $BUS_A_P $A_P_WEST [lindex [pin XMP1PB D] 0]
-vwire m3 $A_P_WEST $BUS_A_P [lindex [pin XMN1PB D] 1]
-via2 $A_P_WEST $BUS_A_P
-hwire m2 $BUS_A_N $A_N_WEST [lindex [pin XMP1NB D] 0]
-vwire m3 $A_N_WEST $BUS_A_N [lindex [pin XMN1NB D] 1]
-via2 $A_N_WEST $BUS_A_N
+hwire m2 $BUS_A_P [lindex [pin XMP1PA S] 0] [lindex [pin XMP1PB D] 0]
+vwire m3 $A_P_DOWN $BUS_A_P [lindex [pin XMN1PB S] 1]
+via2 $A_P_DOWN $BUS_A_P
+hwire m2 $BUS_A_N [lindex [pin XMP1NA S] 0] [lindex [pin XMP1NB D] 0]
+vwire m3 $A_N_DOWN $BUS_A_N [lindex [pin XMN1NB S] 1]
+via2 $A_N_DOWN $BUS_A_N
 
-hwire m2 $BUS_INN [lindex [pin XMP1NA G] 0] [lindex [pin XMP1NB G] 0]
+hwire m2 $BUS_INN $INN_LEFT [lindex [pin XMP1NB G] 0]
 vwire m3 $INN_LEFT $BUS_INN [lindex [pin XMN1NB G] 1]
 via2 $INN_LEFT $BUS_INN
-hwire m2 $BUS_INP [lindex [pin XMP1PA G] 0] $INP_RIGHT
+hwire m2 $BUS_INP $INP_LEFT [lindex [pin XMCP1 G] 0]
 vwire m3 $INP_LEFT $BUS_INP [lindex [pin XMN1PB G] 1]
 via2 $INP_LEFT $BUS_INP
 
@@ -328,8 +332,8 @@ hwire m2 $BUS_CAL_GB $dummy_p_gate_x $x
 label_port inp m2 10.0 $BUS_INP
 label_port inn m2 [expr {$INN_LEFT + 1.0}] $BUS_INN
 label_port vcmp m2 34.0 $BUS_VCMP
-label_port a_p m2 0.0 $BUS_A_P
-label_port a_n m2 0.6 $BUS_A_N
+label_port a_p m2 5.6 $BUS_A_P
+label_port a_n m2 9.3 $BUS_A_N
 label_port cal_up m2 [expr {$cal_up_x - 0.6}] $BUS_CAL_UP
 label_port cal_dn m2 [expr {$cal_dn_x - 0.6}] $BUS_CAL_DN
 label_port cal_g m2 34.0 $BUS_CAL_G
