@@ -55,8 +55,10 @@ def crossing(gains):
 
 
 def main():
+    # A corner that sets the deck's settle parameter passes it here as well
     vdd = float(os.environ["SIGNOFF_VDD"])
-    settle = SLOW_SETTLE_S if vdd < SLOW_VDD else FAST_SETTLE_S
+    given = os.environ.get("SIGNOFF_SETTLE")
+    settle = float(given) if given else SLOW_SETTLE_S if vdd < SLOW_VDD else FAST_SETTLE_S
     data = read_raw(os.path.join(os.environ["SIGNOFF_DIR"], "bandwidth.raw"), ["in", "out"])
 
     # A record that runs on past the last tone means that the deck settled for longer than assumed here

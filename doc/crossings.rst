@@ -283,6 +283,59 @@ at tt_27c_400mv. The passives' bcs corner makes the overshoot at tt worse with e
 of the core, and doc/failures.rst traces the overshoot at tt to the return of the code-8
 offset after the step.
 
+Start-up and bandwidth
+----------------------
+
+The startup and bandwidth benches ran at every crossing on the schematic of commit
+"Redraw the core's decision and input wiring so the extracted core meets step_overshoot"
+(SWEEP_VIEW is --schematic, so the drawn core was not used):
+
+::
+
+   make crossings CROSSING_BENCHES="startup bandwidth" \
+       CROSSING_NAME=crossings_startup_bandwidth SWEEP_JOBS=4
+
+The start-up row is 5 ms and the bandwidth row 1 kHz. The bandwidth bench's highest tone
+is 8 kHz, so 8000 Hz means that every tone kept a gain above 0.707.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Start-up (ms)
+     - Bandwidth (Hz)
+     - Rows
+   * - ff_70c_350mv
+     - 0.036
+     - 8000 or more
+     - met
+   * - ss_0c_450mv
+     - 0.175
+     - 8000 or more (gain 0.955 at 1 kHz)
+     - startup met, bandwidth see below
+   * - sf_27c_400mv
+     - 0.095
+     - 8000 or more
+     - met
+   * - fs_27c_400mv
+     - 0.079
+     - 8000 or more
+     - met
+   * - tt_27c_400mv_wcs
+     - 0.068
+     - 8000 or more
+     - met
+   * - tt_27c_400mv_bcs
+     - 0.083
+     - 8000 or more
+     - met
+
+At ss_0c_450mv the bandwidth deck settled for the 5 ms that the crossing sets, but its
+post still took the settling time from vdd alone and refused the record, so signoff gave
+no figure there. The post now reads the corner's settle parameter when one is given. The
+figure in the table comes from running the post by hand on that run's raw file with
+SIGNOFF_SETTLE=5e-3, and no signoff run has judged it.
+
 Summary
 -------
 
@@ -295,4 +348,5 @@ these were missed:
   extracted core tt_27c_400mv_bcs misses it by more (30.7 %).
 
 offset_code8 and step_settle were met at every crossing, and power at both tt crossings.
-The thd, bandwidth and startup benches were not run at the crossings.
+startup was met at every crossing, and bandwidth at every crossing that gave a figure
+through signoff. The thd bench was not run at the crossings.
