@@ -51,34 +51,35 @@ clone of the commit that changed the circuit last.
 
 | row | limit | tt_27c_400mv | ss_0c_350mv | ff_70c_450mv |
 |---|---|---|---|---|
-| follower gain (follow_typical, follow_corners) | 0.95 to 1.05 | 0.974 | 0.994 | 0.964 |
-| THD, 40 mV at 100 Hz (thd_typical, thd_corners) | 3 % at tt, 5 % | 0.65 % | 1.65 % | 1.48 % |
-| THD with the core extracted (thd_extracted, gavota_core) | 3 % | 0.65 %, held open (signoff/pending) | | |
-| THD, 60 mV (thd_60mv, stretch) | 2 % | 0.61 % | | |
-| offset at code 8 (offset_code8) | 10 mV | -2.43 mV | 1.19 mV | -2.25 mV |
-| offset after trim, 20 seeds (offset_trimmed) | 18 of 20 within 6 mV | 20 of 20, -3.16 to +0.04 mV | | |
-| closed-loop bandwidth (bandwidth) | 1 kHz | 8 kHz or more | 1659 Hz | 8 kHz or more |
-| step overshoot, worse edge (step_overshoot) | 20 % | **39.5 %, missed** | **31.0 %, missed** | 9.63 % |
-| step settling from 2 ms, worse edge (step_settle) | 2 mV | 0.06 mV | 0.04 mV | 0.68 mV |
-| start-up (startup) | 5 ms | 0.09 ms | 0.81 ms | 0.03 ms |
-| OTA power at code 8 (power, power_low stretch) | 30 nW, 15 nW | 28.6 nW | 1.47 nW | 293 nW |
-| cal_driver power from vddh | reported apart | 28.5 nW | 8.8 nW | 110 nW |
-| trim span, code 0 from code 8 (trim_span_low) | 15 mV | 19.6 mV | | |
-| trim span, code 15 from code 8 (trim_span_high) | 15 mV | 15.8 mV | | |
-| largest trim step (trim_step) | 3 mV | 2.66 mV | | |
-| output ripple at code 8 | 2 mV pp | 0.13 mV | 0.06 mV | 0.79 mV |
-| vcmp ripple at code 8 | 40 mV pp | 24.1 mV | 38.6 mV | 19.7 mV |
-| input kick, in_ripple_pp_mv | 0.5 mV pp | 1.25 mV | 0.58 mV | 2.57 mV |
-| offset with the clock stopped under reset | recorded | 17.5 mV | 9.8 mV | 20.5 mV |
+| follower gain (follow_typical, follow_corners) | 0.95 to 1.05 | 0.974 | 0.998 | 0.965 |
+| THD, 40 mV at 100 Hz (thd_typical, thd_corners) | 3 % at tt, 5 % | 0.53 % | 1.56 % | 1.42 % |
+| THD with the core extracted (thd_extracted, gavota_core) | 3 % | 0.53 %, held open (signoff/pending) | | |
+| THD, 60 mV (thd_60mv, stretch) | 2 % | 0.66 % | | |
+| offset at code 8 (offset_code8) | 10 mV | -2.28 mV | 0.63 mV | -2.20 mV |
+| offset after trim, 20 seeds (offset_trimmed) | 18 of 20 within 6 mV | 20 of 20, -2.78 to -0.12 mV | | |
+| closed-loop bandwidth (bandwidth) | 1 kHz | 8 kHz or more | 1714 Hz | 8 kHz or more |
+| step overshoot, worse edge (step_overshoot) | 20 % | 19.2 % | 19.0 % | 8.81 % |
+| step settling from 2 ms, worse edge (step_settle) | 2 mV | 0.12 mV | 0.04 mV | 0.71 mV |
+| start-up (startup) | 5 ms | 0.06 ms | 0.80 ms | 0.03 ms |
+| OTA power at code 8 (power, power_low stretch) | 30 nW, 15 nW | 28.7 nW | 1.47 nW | 294 nW |
+| cal_driver power from vddh | reported apart | 28.5 nW | 8.7 nW | 111 nW |
+| trim span, code 0 from code 8 (trim_span_low) | 15 mV | 19.8 mV | | |
+| trim span, code 15 from code 8 (trim_span_high) | 15 mV | 15.7 mV | | |
+| largest trim step (trim_step) | 3 mV | 2.72 mV | | |
+| output ripple at code 8 | 2 mV pp | 0.12 mV | 0.05 mV | 0.84 mV |
+| vcmp ripple at code 8 | 40 mV pp | 23.4 mV | 38.3 mV | 19.1 mV |
+| input kick, in_ripple_pp_mv | 0.5 mV pp | 0.77 mV | 0.15 mV | 2.12 mV |
+| offset with the clock stopped under reset | recorded | 17.7 mV | 9.4 mV | 20.6 mV |
 
 The limits of the last four lines are the plan's budgets, not rows. The modulator's own
-power is not simulated, because it runs in Icarus. The 20 trimmed seeds land at codes 5
-to 10, with the gain at their code between 0.948 and 1.056 (trim bench, gain_at_code). The
+power is not simulated, because it runs in Icarus. The 20 trimmed seeds land at codes 6
+to 9, with the gain at their code between 0.935 and 1.030 (trim bench, gain_at_code). The
 gain of the static states is not yet held near one at the end codes (signoff/pending,
 calinv_gain). The rows and parts that are not met or not built are listed in
-signoff/pending with their best figure. The step overshoot at tt and ss was met with the
-schematic core (12.8 % and 8.3 %) and is missed with the drawn one, which doc/failures.rst
-traces in part to coupling between a_p and a_n in the layout.
+signoff/pending with their best figure. The step overshoot at tt and ss is met by less
+than one percentage point with the drawn core. The first layout missed it (39.5 % and
+31.0 %) through the wiring on a_p and a_n, and the redrawn one lightens both nodes
+(doc/failures.rst).
 
 ![follower at tt](doc/follower_tt.png)
 
