@@ -78,6 +78,16 @@ def bench_figures(bench, summary):
     return {name: values[name] for name in names}, ""
 
 
+def describe(bench, summary, verdicts):
+    """Why a run gave no figures ("" if it did) and its table text: figures, then verdicts."""
+    figures, reason = bench_figures(bench, summary)
+    if figures is None:
+        return reason, f"{bench} no figures: {reason}"
+    words = " ".join(f"{name}={value:.4g}" for name, value in figures.items())
+    judged = ", ".join(f"{name} {status}" for name, _, status in verdicts) or "no row"
+    return "", f"{bench} {words} | {judged}"
+
+
 # SEED SPANS
 
 def seed_table(out, corner):
@@ -117,14 +127,10 @@ def crossing_table(paths):
     lines, failures = [], []
     for path in paths:
         bench, label, summary, verdicts = read_run(path)
-        figures, reason = bench_figures(bench, summary)
-        if figures is None:
+        reason, text = describe(bench, summary, verdicts)
+        if reason:
             failures.append(f"{path}: {reason}")
-            lines.append(f"{label} {bench} no figures: {reason}")
-            continue
-        words = " ".join(f"{name}={value:.4g}" for name, value in figures.items())
-        judged = ", ".join(f"{name} {status}" for name, _, status in verdicts) or "no row"
-        lines.append(f"{label} {bench} {words} | {judged}")
+        lines.append(f"{label} {text}")
     return lines, failures
 
 
@@ -144,14 +150,10 @@ def range_table(paths, bounding):
         absent = [name for name in bounding if name not in words]
         if absent:
             raise MeasurementError(f"{path} has no verdict for {', '.join(absent)}")
-        figures, reason = bench_figures(bench, summary)
-        if figures is None:
+        reason, text = describe(bench, summary, verdicts)
+        if reason:
             failures.append(f"{path}: {reason}")
-            text = f"offset no figures: {reason}"
-        else:
-            judged = ", ".join(f"{name} {status}" for name, _, status in verdicts)
-            text = "offset " + " ".join(f"{name}={value:.4g}" for name, value in figures.items()) + f" | {judged}"
-        met = figures is not None and all(words[name] == "met" for name in bounding)
+        met = not reason and all(words[name] == "met" for name in bounding)
         runs.append((corner, offset, met, text))
 
     corners = list(dict.fromkeys(corner for corner, *_ in runs))
