@@ -251,10 +251,9 @@ def run_ngspice(run_dir, deck):
     errors = [line for line in result.stderr.splitlines() if line.lower().startswith("error")]
     if errors:
         raise BenchError(f"ngspice reported {errors[0]!r}, see {log}")
-    for line in log.read_text().splitlines():
+    for line in (result.stdout + result.stderr).splitlines():
         if any(abort in line for abort in ABORTS):
             raise BenchError(f"a transient stopped early ({line.strip()!r}), see {log}")
-    for line in (result.stdout + result.stderr).splitlines():
         if any(failure in line for failure in COSIM_FAILURES):
             raise BenchError(f"the modulator did not run ({line.strip()!r}), see {log}")
     return result.stdout, log
