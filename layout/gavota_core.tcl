@@ -159,7 +159,6 @@ set pair_names {XMPD1 XMP1PA XMP1NA XMP1NB XMP1PB XMPD2}
 set pair_roles {dummy p n n p dummy}
 # Each active device's drain is its terminal nearer the middle, which keeps the a_p and a_n buses short
 set pair_drains {- S S D D -}
-set pair_sources {S D D S S S}
 for {set column 0} {$column < 6} {incr column} {
     device [lindex $pair_names $column] sg13_lv_pmos 2.4 2 [expr {$column * $PITCH}] 1.2
 }
@@ -192,8 +191,8 @@ tap nsc nsd -1.5 34.4 $NTAP_Y
 tap psc psd -13.2 42.5 $PTAP_Y
 
 # PMOS SOURCES AND DUMMIES
-foreach name [concat $pair_names {XMCP1 XMCP2}] terminal [concat $pair_sources {S S}] {
-    lassign [pin $name $terminal] x y
+foreach name [concat $pair_names {XMCP1 XMCP2}] drain [concat $pair_drains {D D}] {
+    lassign [pin $name [expr {$drain eq "S" ? "D" : "S"}]] x y
     vwire m1 $x $y $NTAP_Y 0.26
 }
 foreach name {XMPD1 XMPD2} {
