@@ -13,25 +13,41 @@ include mk/xschem.mk
 include mk/cosim.mk
 include mk/sweeps.mk
 include mk/layout.mk
+include mk/metered.mk
 
 # PYTHON PACKAGES
-# signoff runs the post scripts as python3 benches/NAME.py, which finds gavota only when installed
-$(PACKAGES): requirements.txt pyproject.toml
+# Only the packages that gavota imports are installed, never gavota itself: signoff starts the
+# post scripts in the project's root as python3 -m benches.NAME, and pytest runs from there
+# too, so each checkout measures with its own gavota package.
+$(PACKAGES): requirements.txt
 	mkdir -p $(@D)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-deps -e .
 	touch $@
 
-sim: all $(PACKAGES)
-	$(PYTHON) benches/follower.py build/sim
+# The follower at typical with the core drawn, so the layout is built first
+sim: all layout $(PACKAGES)
+	$(PYTHON) -m benches.follower build/sim
 
 test: $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, each into its own log, which is printed when all
+# have finished, with the exit status of each.
+SIGNOFF_LOGS := build/signoff-logs
+
 signoff: all $(PACKAGES)
-	@status=0; for config in $(CONFIGS); do \
-		echo "== signoff run $$config"; \
-		signoff run $$config || status=1; \
+	@mkdir -p $(SIGNOFF_LOGS); \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); rm -f $(SIGNOFF_LOGS)/$$name.status; \
+		echo "== signoff run $$config started $$(date -u +%H:%M:%S), log $(SIGNOFF_LOGS)/$$name.log"; \
+		{ signoff run $$config > $(SIGNOFF_LOGS)/$$name.log 2>&1; echo $$? > $(SIGNOFF_LOGS)/$$name.status; \
+		  echo "== finished $$(date -u +%H:%M:%S)" >> $(SIGNOFF_LOGS)/$$name.log; } & \
+	done; \
+	wait; status=0; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); code=$$(cat $(SIGNOFF_LOGS)/$$name.status 2>/dev/null); \
+		echo "== signoff run $$config (exit $${code:-none})"; cat $(SIGNOFF_LOGS)/$$name.log; \
+		[ "$$code" = 0 ] || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 

@@ -4,7 +4,9 @@ gavota offset: DC input at vdd/2, code 8 with the stream running, then the clock
 .param code=8 settle={vdd < 0.375 ? 5m : 0.6m} window=0.512m hold=1.2m
 .param stop={settle+window}
 .param maxstep={vdd > 0.425 ? 10n : 50n}
-.include $ROOT/spice/gavota_ota.sp
+* The metered copy of gavota_ota (mk/metered.mk) gives each leaf's supply current; only this
+* bench takes it
+.include $ROOT/build/spice/gavota_ota_metered.sp
 .include $ROOT/spice/gavota.sp
 .include $ROOT/spice/ddpm_cosim.sp
 
@@ -37,6 +39,8 @@ xdut in out stream vdd vddh 0 gavota
 .tran 1u {stop+hold} 0 {maxstep}
 .control
 save v(in) v(out) v(xdut.xota.vcmp) v(xdut.xota.cal_g) i(vvdd) i(vvddh)
+save i(v.xdut.xota.vm_core) i(v.xdut.xota.vm_filter) i(v.xdut.xota.vm_sum)
+save i(v.xdut.xota.vm_chain) i(v.xdut.xota.vm_cm) i(v.xdut.xota.vm_out)
 run
 write offset.raw
 .endc
