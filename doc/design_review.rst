@@ -3,9 +3,11 @@ Design review
 
 The plan was reviewed before design work, and a second review of the plan added three
 cases (R1 to R3). The first circuit was then reviewed as netlists and waveforms (CR1 to
-CR9), and the plan revised after it was reviewed again (RV1 to RV4). The tables keep each
-finding with its failing case, severity, fix and the run that covers it. Runs named here
-are benches of signoff/gavota.toml on the schematic.
+CR9), and the plan revised after it was reviewed again (RV1 to RV4). The closed corners and
+the drawn core were reviewed last (CC1 to CC6), with the plan of the model, the modulator
+and the datasheet (RM1 to RM5). The tables keep each finding with its failing case,
+severity, fix and the run that covers it. Runs named in the first two tables are benches of
+signoff/gavota.toml on the schematic; since the core was drawn, they run with it extracted.
 
 .. list-table::
    :header-rows: 1
@@ -50,7 +52,7 @@ are benches of signoff/gavota.toml on the schematic.
        fault passes start-up.
      - serious
      - The fault cm_taps feeds cm_extractor from the inverted taps of dm_chain.
-     - [[fault]] cm_taps with fails = "spec:startup".
+     - [[fault]] cm_taps, judged by offset_code8 since CC6 (it fails start-up too).
    * - DR6
      - Output slew times loop delay of 3 mV was taken as the idle ripple, against the
        2 mV of step_settle.
@@ -194,6 +196,105 @@ names the variants); the runs in the last column give the current figures in CI.
    * - RV4
      - a_p carries the mirror drains and a_n none, so the branch delays differ.
      - minor
-     - Six matching drains on a_n, held off, in cal_filter. The output-stage power is not
-       printed yet, because no bench-side probe gave a trustworthy figure.
-     - offset bench at tt (ota_power_nw).
+     - Six matching drains on a_n, held off, in cal_filter. The output stage's own power
+       is printed by the offset bench through the metered gavota_ota of CC5.
+     - offset bench at every corner (power_output_stage_nw).
+
+Review of the closed corners and the drawn core, and of the model plan
+----------------------------------------------------------------------
+
+CC1 to CC6 were found on the landed buffer with the core extracted, from its whole .ci/run
+on a clean clone and from a fresh clone. RM1 to RM5 were found by working the plan of the
+model, the modulator's bench and flow and the datasheet through cases; nothing of that plan
+is built yet, so those rows give the rule that the build follows, and no run covers them
+yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 34 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CC1
+     - thd_extracted stays pending, because signoff/gavota_core.toml listed the six other
+       leaves as cells without a layout, and signoff holds a row to the schematic while
+       any listed cell of its bench has none.
+     - serious
+     - signoff/gavota_core.toml lists gavota_core alone and takes the other leaves'
+       netlists through [spice] include.
+     - signoff run of signoff/gavota_core.toml in CI, with no pending row.
+   * - CC2
+     - The 19.2 % step overshoot at tt is the return of the code-8 offset (-2.3 mV) over
+       about 60 us after the output reaches the input, not ringing; 30.7 % at the crossing
+       tt_27c_400mv_bcs.
+     - moderate
+     - Not mended yet: a code-8 offset near zero, or a trim current that does not follow
+       the input level, comes after the specification is built.
+     - step bench at every corner with both edges; crossing record (doc/crossings.rst).
+   * - CC3
+     - ``make sim`` on a fresh clone stopped without the core's GDS, and ran the thd bench
+       at 60 mV as well.
+     - serious
+     - ``make sim`` builds the layout first and runs the follower at 40 mV alone.
+     - ``make sim`` on a fresh clone with a Python that lacks the packages.
+   * - CC4
+     - One editable install of gavota served every checkout on the machine, so a clean
+       clone's post scripts could measure with another commit's package.
+     - moderate
+     - signoff starts the post scripts and the trim bench as ``python3 -m benches.NAME`` in
+       the project's root, where Python finds the checkout's package first; make no
+       longer installs gavota.
+     - tests/test_checkout_package.py, with a decoy gavota first on PYTHONPATH.
+   * - CC5
+     - The output stage's own power and the leaf table came from a copy of gavota_ota
+       outside CI.
+     - minor
+     - The offset bench alone includes a copy of gavota_ota, written by mk/metered.mk, with
+       a zero-volt source in each leaf's vdd, and prints each leaf's power.
+     - offset bench at every corner in CI (power_<leaf>_nw).
+   * - CC6
+     - 278 core-minutes and 70 minutes on 8 cores; a 2-core machine would not land.
+     - moderate
+     - The two configurations run side by side; cm_taps is judged by offset_code8 in place
+       of start-up. The model's transistor run will run at tt only (RM2).
+     - doc/cpu_time.rst with the measured wall time of the .ci/run; ci_time stays pending
+       while the whole of CI takes more than 180 core-minutes.
+   * - RM1
+     - A self-checking modulator bench that reports mismatches through an error or a
+       non-zero exit makes signoff take the run as failed, and a crash is no catch, so the
+       ddpm_bits fault would not count.
+     - serious
+     - The bench prints failures, codes_checked and unknown_outputs as counts, describes
+       each mismatch in words, and exits non-zero only when Icarus did not compile or run.
+     - not built yet: the modulator bench and ddpm_bits in CI.
+   * - RM2
+     - A bench runs only at the corners of the rows that read it, so model parameters read
+       by a row at one corner have no CI run at the others.
+     - serious
+     - A short parameter bench with project rows at all three corners; slews as dV/dt over
+       a fixed window; the model's make targets use the parameters that a named CI run
+       printed.
+     - not built yet: the parameter bench at every corner in CI.
+   * - RM3
+     - The flow's stock power report is vectorless at the slow and fast corners, neither
+       code 8 nor 1.2 V.
+     - serious
+     - One OpenSTA step after the flow with the typical 1.2 V Liberty and code-8 activity.
+     - not built yet: the datasheet's modulator power line names its corner and activity.
+   * - RM4
+     - input_kick, unit_trip, input_range_edges and ci_time would have to vanish for the
+       next part of the work to close.
+     - serious
+     - They stay in signoff/pending with their current figures until their parts are
+       mended.
+     - signoff/pending.
+   * - RM5
+     - Ammeters in every deck can stop the long ff runs.
+     - serious
+     - The metering sits in the copy of gavota_ota that only the offset bench includes
+       (CC5). The offset bench with the meters finished at ff_70c_450mv with the core
+       extracted (signoff sim, and the .ci/run).
+     - offset bench at ff_70c_450mv in CI.

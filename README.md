@@ -113,15 +113,19 @@ make sim
 make check
 ```
 
-`make sim` builds the leaf netlists from xschem/ into build/xschem/ and the Icarus module for
-ngspice's d_cosim into build/cosim/, installs the Python packages, runs the follower at
-typical and writes build/sim/follower_tt.png. `make check` runs the tests (`make test` alone
-runs only pytest) and `signoff run` on every configuration in signoff/, then prints
-signoff/pending. It is the test command of this project and the body of .ci/run. Both install
-requirements.txt and the gavota package (in place, without dependencies) once into the Python
-that `PYTHON` names (python3 by default), and build/python.stamp records it. Delete the stamp
-to install again. signoff runs the post scripts with `python3`, so `PYTHON` must be that
-interpreter.
+`make sim` builds the leaf netlists from xschem/ into build/xschem/, the Icarus module for
+ngspice's d_cosim into build/cosim/ and the core's layout into build/layout/, installs the
+Python packages, runs the follower at typical (the thd bench at 40 mV, with the core
+extracted) and writes build/sim/follower_tt.png. It takes about 15 minutes, and works on a
+fresh clone with a Python that lacks the packages. `make check` runs the tests (`make test`
+alone runs only pytest) and `signoff run` on every configuration in signoff/, side by side,
+each into build/signoff-logs/, then prints the logs and signoff/pending. It is the test
+command of this project and the body of .ci/run. Both install requirements.txt once into the
+Python that `PYTHON` names (python3 by default), and build/python.stamp records it. Delete
+the stamp to install again. The gavota package itself is never installed: signoff starts the
+post scripts in the project's root as `python3 -m benches.NAME`, and pytest runs from there
+too, so each checkout measures with its own package (tests/test_checkout_package.py).
+signoff runs them with `python3`, so `PYTHON` must be that interpreter.
 
 `make layout` draws the core into build/layout/gavota_core.gds, which `make check` does
 first, and `make layout-png` draws doc/gavota_core_layout.png from it.
