@@ -7,16 +7,22 @@ fast the loop and the trim averager are at each corner, so that the slow corner 
 checked for bandwidth, the typical corner for power and the fast corner for ripple and run
 time.
 
-All figures come from the offset bench (code 8, DC input at vdd/2, stream running, window
-of 16 T0 before reset) on the schematic, run outside CI on a copy of gavota_ota with one
-zero-volt source in each leaf's vdd. That copy is not part of the product, and the leaves
-are the same netlists as in CI. At ss the bench settled for 5 ms, as the CI decks do.
+The power by leaf comes from the offset bench in CI (code 8, DC input at vdd/2, stream
+running, window of 16 T0 before reset), with gavota_core extracted. The offset bench alone
+includes a copy of gavota_ota that mk/metered.mk writes with a zero-volt source in each
+leaf's vdd; the other benches keep the plain level. The loop speed and trim averaging
+tables come from an earlier run of the same bench on the schematic, outside CI, on a
+metered copy of gavota_ota made by hand. At ss the bench settles for 5 ms, as the CI decks
+do.
 
-Supply current by leaf
-----------------------
+Power by leaf
+-------------
 
-Mean current from vdd in nA. cal_driver runs from vddh and is printed apart by the offset
-bench (driver_power_nw).
+Mean power from vdd in nW, from the .ci/run of commit "Record the review rows CC1 to CC6 and
+RM1 to RM5, thd_extracted on the layout, and make sim from a fresh clone; drop the
+output_power pending row" (offset bench, power_<leaf>_nw). cal_driver runs from vddh and is
+printed apart (driver_power_nw). The offset bench fails unless the leaves add up to the vdd
+source within 1 %.
 
 .. list-table::
    :header-rows: 1
@@ -26,42 +32,86 @@ bench (driver_power_nw).
      - tt_27c_400mv
      - ff_70c_450mv
    * - gavota_core
-     - 0.48
-     - 10.09
-     - 215.9
+     - 0.161
+     - 4.13
+     - 97.2
    * - cal_filter
-     - 0.34
-     - 7.32
-     - 62.1
+     - 0.166
+     - 3.03
+     - 28.1
    * - sum_network
-     - 1.07
-     - 21.56
-     - 76.7
+     - 0.326
+     - 8.64
+     - 34.6
    * - dm_chain
-     - 0.24
-     - 7.17
-     - 192.1
+     - 0.086
+     - 2.82
+     - 86.3
    * - cm_extractor
-     - 2.06
-     - 24.73
-     - 81.8
+     - 0.741
+     - 9.92
+     - 36.7
    * - output_stage
-     - 0.06
-     - 0.64
-     - 23.8
-   * - all leaves
-     - 4.23
-     - 71.49
-     - 652.3
-   * - OTA power (nW)
-     - 1.48
-     - 28.60
-     - 293.5
+     - 0.024
+     - 0.181
+     - 10.8
+   * - OTA power
+     - 1.50
+     - 28.7
+     - 293.7
+   * - cal_driver, from vddh
+     - 8.77
+     - 28.5
+     - 110.7
 
-At tt the summing network and cm_extractor take 65 % of the current. The summing pair
-conducts more than the unit current because the unit trips 25 mV below vdd/2 (see
-doc/failures.rst), and cm_extractor's gates cross through their switching region at every
-edge of x_p and x_n, about 460 edges per ms.
+The output stage takes 0.18 nW at tt, within the 3 nW of the plan's budget for the idle
+limit cycle (RV4 in doc/design_review.rst). At tt the summing network and cm_extractor take
+65 % of the power. The summing pair conducts more than the unit current because the unit
+trips 25 mV below vdd/2 (see doc/failures.rst), and cm_extractor's gates cross through
+their switching region at every edge of x_p and x_n, about 460 edges per ms.
+
+The meters moved the code-8 offset at ss from +0.63 mV to -1.84 mV (and the offset with the
+clock stopped from 9.4 to 8.1 mV); tt and ff moved by less than 0.03 mV. At ss the plain
+deck's operating point converges by gmin stepping, and the metered deck's fails and
+ngspice falls back to its transient operating point (checked with both decks cut to 2 us,
+and signoff notes it in the .ci/run), so the two runs start from different states. Their
+offsets over successive 0.5 ms windows, from the two signoff sim runs of the offset bench
+at ss with the core extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Window from (ms)
+     - 0.5
+     - 1.5
+     - 2.5
+     - 3.5
+     - 4.0
+     - 4.5
+     - 5.0 (measured)
+   * - plain deck (mV)
+     - +11.74
+     - +11.34
+     - +5.18
+     - +1.19
+     - +0.81
+     - +0.68
+     - +0.63
+   * - metered deck (mV)
+     - +7.15
+     - +1.69
+     - -0.98
+     - -1.44
+     - -1.64
+     - -1.81
+     - -1.84
+
+Both level off about 2.5 mV apart, each still creeping down by less than 0.2 mV per
+0.5 ms at the end, with the output ripple under 0.07 mV pp. The two runs seem to settle
+to different rest points, so at ss the offset at code 8 depends on where the run started
+by at least 2.5 mV. The output holds while both comparators agree, which allows such a
+band; whether it is the band of the code-8 offset return of CC2 was not examined. The row
+offset_code8 (10 mV) holds either way.
 
 Loop speed
 ----------

@@ -89,9 +89,11 @@ Every port is labelled on metal in the top cell.
 Verification
 ------------
 
-All results below come from one run of the whole configuration after ``make layout``::
-
-    signoff run signoff/gavota_core.toml --out build/signoff_core/full
+All results below come from the whole ``signoff run signoff/gavota_core.toml`` in the
+.ci/run on a clean clone of commit "Record the review rows CC1 to CC6 and RM1 to RM5,
+thd_extracted on the layout, and make sim from a fresh clone; drop the output_power pending
+row", which ended SIGNOFF PASS with 52.0 fF of wiring. The wiring by node further down was
+read from the run of the redrawn core's commit, whose layout script is unchanged since.
 
 The configuration reads the GDS but does not build it, so ``make signoff`` builds the
 layout first.

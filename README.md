@@ -47,32 +47,40 @@ The figures are simulations of the buffer with gavota_core extracted from its la
 (capacitance only) and the six other leaves from their xschem schematics with estimated
 wire loads, with the modulator in Icarus through d_cosim. Every figure comes from the whole
 `signoff run` of signoff/gavota.toml and signoff/gavota_core.toml in one .ci/run on a clean
-clone of the commit that changed the circuit last.
+clone of commit "Record the review rows CC1 to CC6 and RM1 to RM5, thd_extracted on the
+layout, and make sim from a fresh clone; drop the output_power pending row". The circuit
+last changed with the redrawn core. Against that commit's .ci/run only the offset bench's
+figures moved, because the bench now meters each leaf (doc/corners.rst).
 
 | row | limit | tt_27c_400mv | ss_0c_350mv | ff_70c_450mv |
 |---|---|---|---|---|
 | follower gain (follow_typical, follow_corners) | 0.95 to 1.05 | 0.974 | 0.998 | 0.965 |
 | THD, 40 mV at 100 Hz (thd_typical, thd_corners) | 3 % at tt, 5 % | 0.53 % | 1.56 % | 1.42 % |
-| THD with the core extracted (thd_extracted, gavota_core) | 3 % | 0.53 %, held open (signoff/pending) | | |
+| THD with the core extracted (thd_extracted, gavota_core) | 3 % | 0.53 %, judged on the layout | | |
 | THD, 60 mV (thd_60mv, stretch) | 2 % | 0.66 % | | |
-| offset at code 8 (offset_code8) | 10 mV | -2.28 mV | 0.63 mV | -2.20 mV |
+| offset at code 8 (offset_code8) | 10 mV | -2.31 mV | -1.84 mV | -2.20 mV |
 | offset after trim, 20 seeds (offset_trimmed) | 18 of 20 within 6 mV | 20 of 20, -2.78 to -0.12 mV | | |
 | closed-loop bandwidth (bandwidth) | 1 kHz | 8 kHz or more | 1714 Hz | 8 kHz or more |
 | step overshoot, worse edge (step_overshoot) | 20 % | 19.2 % | 19.0 % | 8.81 % |
 | step settling from 2 ms, worse edge (step_settle) | 2 mV | 0.12 mV | 0.04 mV | 0.71 mV |
 | start-up (startup) | 5 ms | 0.06 ms | 0.80 ms | 0.03 ms |
-| OTA power at code 8 (power, power_low stretch) | 30 nW, 15 nW | 28.7 nW | 1.47 nW | 294 nW |
-| cal_driver power from vddh | reported apart | 28.5 nW | 8.7 nW | 111 nW |
+| OTA power at code 8 (power, power_low stretch) | 30 nW, 15 nW | 28.7 nW | 1.50 nW | 294 nW |
+| cal_driver power from vddh | reported apart | 28.5 nW | 8.8 nW | 111 nW |
+| output stage's own power (power_output_stage_nw) | 3 nW | 0.18 nW | 0.02 nW | 10.8 nW |
 | trim span, code 0 from code 8 (trim_span_low) | 15 mV | 19.8 mV | | |
 | trim span, code 15 from code 8 (trim_span_high) | 15 mV | 15.7 mV | | |
 | largest trim step (trim_step) | 3 mV | 2.72 mV | | |
-| output ripple at code 8 | 2 mV pp | 0.12 mV | 0.05 mV | 0.84 mV |
-| vcmp ripple at code 8 | 40 mV pp | 23.4 mV | 38.3 mV | 19.1 mV |
-| input kick, in_ripple_pp_mv | 0.5 mV pp | 0.77 mV | 0.15 mV | 2.12 mV |
-| offset with the clock stopped under reset | recorded | 17.7 mV | 9.4 mV | 20.6 mV |
+| output ripple at code 8 | 2 mV pp | 0.17 mV | 0.07 mV | 0.86 mV |
+| vcmp ripple at code 8 | 40 mV pp | 23.5 mV | 39.1 mV | 19.1 mV |
+| input kick, in_ripple_pp_mv | 0.5 mV pp | 0.78 mV | 0.15 mV | 2.11 mV |
+| offset with the clock stopped under reset | recorded | 17.7 mV | 8.1 mV | 20.6 mV |
 
-The limits of the last four lines are the plan's budgets, not rows. The modulator's own
-power is not simulated, because it runs in Icarus. The 20 trimmed seeds land at codes 6
+The limits of the output stage's power, the two ripples and the input kick are the plan's
+budgets, not rows. doc/corners.rst gives the power of every leaf at each corner. With the
+meters in the offset deck the operating point at ss falls back to ngspice's transient one,
+and the ss offset at code 8 moved from +0.63 to -1.84 mV: at ss the rest point depends on
+where the run starts (doc/corners.rst). The modulator's own power is not simulated,
+because it runs in Icarus. The 20 trimmed seeds land at codes 6
 to 9, with the gain at their code between 0.935 and 1.030 (trim bench, gain_at_code). The
 gain of the static states is not yet held near one at the end codes (signoff/pending,
 calinv_gain). The rows and parts that are not met or not built are listed in
