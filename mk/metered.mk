@@ -2,7 +2,8 @@
 # benches/offset.sp alone includes this copy of spice/gavota_ota.sp, in which each leaf on
 # vdd takes its supply through a zero-volt source vm_<instance>, so that the bench prints
 # the power of each leaf. The other decks keep the plain level, because an ff run of the
-# first circuit stopped once ammeters were added. The copy is made anew on every make, so a
+# first circuit stopped once ammeters were added. With the meters the operating point at
+# ss_0c_350mv falls back to ngspice's transient one (doc/corners.rst). The copy is made anew on every make, so a
 # fault patched into spice/gavota_ota.sp reaches the offset bench through its build step.
 # The awk script fails unless it meters exactly the six leaves on vdd.
 
