@@ -302,3 +302,19 @@ netlist of that layout):
 The row is met by less than 1 percentage point at tt and ss. A wider margin needs a
 shorter decision path at ss or a code-8 offset nearer zero at tt, which are changes to the
 circuit and not to the layout.
+
+The leaf meters moved the slow corner's offset
+----------------------------------------------
+
+Cause: the zero-volt sources that the offset bench puts on each leaf's vdd (mk/metered.mk)
+make ngspice's DC operating point at ss_0c_350mv fail where the plain deck converges by
+gmin stepping (both decks cut to 2 us and run by hand from the .ci/run's ss folder). The
+run then starts from ngspice's transient operating point, and after the 5 ms settle the
+code-8 offset reads -1.84 mV against +0.63 mV with the plain deck (offset bench, signoff
+sim at ss with the core extracted, and the .ci/run). The two runs level off about 2.5 mV
+apart, so at ss the buffer's rest point depends on where the run starts
+(doc/corners.rst).
+
+Fix: none yet. offset_code8 holds either way (10 mV), tt and ff moved by less than
+0.03 mV, and the meters stay in the offset bench alone. A deck that starts from a known
+state, or a code-8 offset nearer zero (CC2), would remove the dependence.

@@ -1,7 +1,7 @@
 """The post scripts and command benches take the gavota package of the checkout that runs them.
 
-A decoy package named gavota is put first on PYTHONPATH, where an installed copy of another
-checkout would be found. Each bench command of the sign-off configurations and the follower of
+A decoy package named gavota is put first on PYTHONPATH, ahead of where an installed copy of
+another checkout would be found. Each bench command of the sign-off configurations and the follower of
 `make sim` is started as signoff and make start it, from the project's root, without the
 environment that signoff gives: it must fail on that missing environment with this checkout's
 package, and never reach the decoy.
