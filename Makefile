@@ -14,6 +14,10 @@ include mk/cosim.mk
 include mk/sweeps.mk
 include mk/layout.mk
 include mk/metered.mk
+include mk/modulator.mk
+include mk/flow.mk
+include mk/model.mk
+include mk/datasheet.mk
 
 # PYTHON PACKAGES
 # Only the packages that gavota imports are installed, never gavota itself: signoff starts the

@@ -334,7 +334,68 @@ At ss_0c_450mv the bandwidth deck settled for the 5 ms that the crossing sets, b
 post still took the settling time from vdd alone and refused the record, so signoff gave
 no figure there. The post now reads the corner's settle parameter when one is given. The
 figure in the table comes from running the post by hand on that run's raw file with
-SIGNOFF_SETTLE=5e-3, and no signoff run has judged it.
+SIGNOFF_SETTLE=5e-3. The bench was then run through signoff with gavota_core extracted
+(``signoff sim signoff/crossings/gavota_crossings.toml bandwidth --corner ss_0c_450mv``, at commit
+"Note the leaf meters' effect on the slow corner's offset in doc/failures.rst; say that the
+decoy sits ahead of an installed copy"): every tone kept its gain above 0.707 (0.962 at
+1 kHz, 0.788 at 8 kHz), so the bandwidth is 8000 Hz or more and the row is met.
+
+Follower THD and gain
+---------------------
+
+The thd bench ran at every crossing with gavota_core extracted from its layout and the
+other leaves from their schematics, at commit "Note the leaf meters' effect on the slow
+corner's offset in doc/failures.rst; say that the decoy sits ahead of an installed copy",
+at 40 mV only:
+
+::
+
+   make crossings CROSSING_BENCHES=thd CROSSING_AT="--at amp=0.04" SWEEP_VIEW= \
+       CROSSING_CORNERS="ss_0c_450mv sf_27c_400mv fs_27c_400mv tt_27c_400mv_wcs tt_27c_400mv_bcs" \
+       CROSSING_NAME=crossings_thd SWEEP_JOBS=4
+   make crossings CROSSING_BENCHES=thd CROSSING_CORNERS=ff_70c_350mv SWEEP_VIEW= \
+       CROSSING_AT="--at amp=0.04 --at maxstep=1e-8" CROSSING_NAME=crossings_thd_ff_350mv SWEEP_JOBS=1
+
+The step cap of 10 ns at ff_70c_350mv is that of the fast corner, because the deck caps the
+steps at 10 ns only above 0.425 V and the offset bench stopped there with 50 ns. The rows
+are follow_corners (gain 0.95 to 1.05) and thd_corners (5 %).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - THD (%)
+     - Gain
+     - Rows
+   * - ff_70c_350mv
+     - 1.54
+     - 0.939
+     - follow_corners missed
+   * - ss_0c_450mv
+     - 0.87
+     - 0.990
+     - met
+   * - sf_27c_400mv
+     - 0.87
+     - 0.987
+     - met
+   * - fs_27c_400mv
+     - 0.50
+     - 0.970
+     - met
+   * - tt_27c_400mv_wcs
+     - 0.53
+     - 0.974
+     - met
+   * - tt_27c_400mv_bcs
+     - 0.57
+     - 0.974
+     - met
+
+THD stays under 1.6 % at every crossing. The follower gain at ff_70c_350mv is 0.939, below
+the 0.95 of follow_corners. We have not examined the cause. The gain moves with the code at
+every corner (calinv_gain in signoff/pending), and at this crossing the static gain at code 8
+was 1.072 on the schematic (table above), on the other side of one. The miss is listed in signoff/pending as crossing_follow_gain.
 
 Summary
 -------
@@ -347,6 +408,7 @@ these were missed:
   slow corner's settling and a 20 ns cap, ss_0c_450mv meets it (0.55 %), and with the
   extracted core tt_27c_400mv_bcs misses it by more (30.7 %).
 
+- follow_corners at ff_70c_350mv (gain 0.939), with the core extracted.
+
 offset_code8 and step_settle were met at every crossing, and power at both tt crossings.
-startup was met at every crossing, and bandwidth at every crossing that gave a figure
-through signoff. The thd bench was not run at the crossings.
+startup and bandwidth were met at every crossing. thd_corners was met at every crossing (1.54 % at most).
