@@ -205,9 +205,8 @@ Review of the closed corners and the drawn core, and of the model plan
 
 CC1 to CC6 were found on the landed buffer with the core extracted, from its whole .ci/run
 on a clean clone and from a fresh clone. RM1 to RM5 were found by working the plan of the
-model, the modulator's bench and flow and the datasheet through cases; nothing of that plan
-is built yet, so those rows give the rule that the build follows, and no run covers them
-yet.
+model, the modulator's bench and flow and the datasheet through cases, before they were
+built. The last column names the run of the built parts that covers each.
 
 .. list-table::
    :header-rows: 1
@@ -269,7 +268,8 @@ yet.
      - serious
      - The bench prints failures, codes_checked and unknown_outputs as counts, describes
        each mismatch in words, and exits non-zero only when Icarus did not compile or run.
-     - not built yet: the modulator bench and ddpm_bits in CI.
+     - modulator bench in CI. In the .ci/run of commit 5b19458 the ddpm_bits fault was
+       caught as a count (36 failures) with the bench exiting normally.
    * - RM2
      - A bench runs only at the corners of the rows that read it, so model parameters read
        by a row at one corner have no CI run at the others.
@@ -277,13 +277,17 @@ yet.
      - A short parameter bench with project rows at all three corners; slews as dV/dt over
        a fixed window; the model's make targets use the parameters that a named CI run
        printed.
-     - not built yet: the parameter bench at every corner in CI.
+     - model_params bench at every corner in CI, with project rows on its four slews. The
+       weak_output fault has build = "make netlists" and was caught by output_fall_slew at
+       ss_0c_350mv in the .ci/run of commit 5b19458 (88.5 V/s against 251 V/s; 567 and
+       1276 V/s at tt and ff).
    * - RM3
      - The flow's stock power report is vectorless at the slow and fast corners, neither
        code 8 nor 1.2 V.
      - serious
      - One OpenSTA step after the flow with the typical 1.2 V Liberty and code-8 activity.
-     - not built yet: the datasheet's modulator power line names its corner and activity.
+     - flow bench in CI (modulator_power_nw, from a VCD of the routed netlist at code 8);
+       the datasheet's modulator power line names its Liberty and activity.
    * - RM4
      - input_kick, unit_trip, input_range_edges and ci_time would have to vanish for the
        next part of the work to close.

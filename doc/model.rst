@@ -141,9 +141,9 @@ leaves from their schematics and gavota_core extracted from its layout (transist
      - 94.6
      - 19.3
 
-The slew budget is 600 V/s at ss_0c_350mv. Only the vcmp fall slew meets it at all three
-corners, and it alone has a row (vcmp_fall_slew). The output rise and fall slews and the
-vcmp rise slew miss it at ss_0c_350mv and are printed without a row.
+Project rows hold the output rise and fall slews and the vcmp rise slew to 251 V/s, the
+peak slope of a 40 mV tone at 1 kHz, and the vcmp fall slew to the plan's 600 V/s, at every
+corner. The other three slews miss the plan's 600 V/s at ss_0c_350mv (doc/failures.rst).
 
 Agreement with the transistors
 ------------------------------
@@ -192,8 +192,8 @@ Model at the other corners
 --------------------------
 
 The row model_agreement is judged at tt alone. The table below compares model runs at
-40 mV peak, 100 Hz and code 8 with the thd bench of the whole transistor buffer in CI (six
-leaves as schematics). The model parameters come from signoff sim of model_params at each
+40 mV peak, 100 Hz and code 8 with the thd bench of the whole transistor buffer in CI (gavota_core
+extracted, six leaves as schematics). The model parameters come from signoff sim of model_params at each
 corner with the five loci of branch p.
 
 .. list-table::
@@ -235,8 +235,8 @@ block run, and the model's figures at ss must not be taken as predictions.
 
 At tt the model moved from 0.56 % to 0.85 % with the intermediate loci, which still meets
 model_agreement against the model bench's own transistor run (0.66 %, with gavota_core
-extracted, in the table above). The thd bench in CI gives 0.53 % with every leaf as a
-schematic.
+extracted, in the table above). The thd bench in CI gives 0.53 % with the same netlist,
+options and stimulus. We have not found why the two transistor runs differ by 0.13 pp.
 
 Records outside CI
 ------------------
@@ -278,16 +278,16 @@ shift weighted by its current over its subthreshold slope, with the slopes of th
 circuit (45 and 31 mV at tt, 29 and 28.5 mV at ss, 82 and 44 mV at ff). A calibration
 current that is off by a fraction scales trip_low_mv or trip_high_mv by the same fraction.
 
-Model records, parameters from signoff sim of model_params at each corner (gavota_core
-extracted):
+Model records, with the parameters that model_params printed at each corner in the .ci/run
+of commit 5b19458 (gavota_core extracted), made by ``make model-thd model-seeds
+MODEL_RUN=<that run's build/signoff/gavota>``. signoff sim of model_params at each corner
+before that run gave the same slews and the same THD records.
 
-- Offset over 200 seeds at tt_27c_400mv, run with the earlier model whose branch p had the
-  cal_g low and high loci alone, mixed along the input: before trim (code 8, static
-  interpolation) mean
-  -0.61 mV and sigma 1.80 mV; after trim (model transient) mean -3.65 mV, sigma 0.68 mV,
-  all 200 within 6 mV, the largest -5.22 mV. Codes 5 to 10 were chosen. The static trim
-  does not see the model's dynamic offset of about -3 mV, most likely from the unequal rise
-  and fall currents (171 and 58 nA) acting through the branch delay.
+- Offset over 200 seeds at tt_27c_400mv: before trim (code 8, static interpolation) mean
+  -0.61 mV and sigma 1.80 mV, from -6.31 to 3.87 mV; after trim (model transient) mean
+  -1.82 mV and sigma 0.67 mV, all 200 within 6 mV, the largest -3.32 mV. Codes 5 to 10
+  were chosen. The 20 transistor seeds of the trim bench gave a sigma of 2.13 mV before
+  trim and a mean of -1.34 mV after it.
 - THD against amplitude, 100 Hz, at the trimmed code (model with five loci on branch p):
 
 .. list-table::

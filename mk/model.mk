@@ -15,5 +15,6 @@ model-thd: $(PACKAGES)
 model-seeds: $(PACKAGES)
 	$(PYTHON) -m gavota.model_records seeds $(MODEL_RUN) --out $(MODEL_DIR) --corners $(MODEL_SEED_CORNERS)
 
+# The seeds are drawn beside the transistor seeds by datasheet-plots
 model-doc-plots:
-	cp $(MODEL_DIR)/model_thd.png $(MODEL_SEED_CORNERS:%=$(MODEL_DIR)/model_seeds_%.png) doc/
+	cp $(MODEL_DIR)/model_thd.png doc/

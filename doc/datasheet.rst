@@ -1,0 +1,502 @@
+gavota datasheet
+================
+
+gavota is a unity-gain buffer for the MPPT sampler of an energy-harvesting PMU on IHP
+SG13G2. It takes the sampled fractional open-circuit voltage through about 10 kOhm and
+drives the 40 pF hold capacitor that the MPPT comparator reads. It runs from the 0.35 to
+0.45 V cold-start rail over 0 to 70 C and draws 28.7 nW at 0.4 V and 27 C.
+
+The amplifier is a digital-based OTA (DB-OTA) after Toledo et al., "Dynamic and Static
+Calibration of Ultra-Low-Voltage, Digital-Based Operational Transconductance Amplifiers"
+(Electronics, 2020), Section 2. Two subthreshold inverter chains decide the sign of the
+input and of the output against the common-mode voltage vcmp, and a push-pull stage moves
+charge into the load until both decisions agree. The offset is trimmed by a gated
+calibration inverter beside the first inverter of the non-inverting branch, driven by a
+4-bit dyadic digital pulse modulated (DDPM) stream. The stream comes from ddpm_mod, a small
+synthesised block in the 1.2 V always-on domain, through a transistor-level 1.2 V driver.
+
+Block diagram
+-------------
+
+::
+
+    in --10k--+--> INV1P ----------------+-- a_p --> dm_chain --> x_p --+--> output_stage --> out --> 40 pF
+              +--> CALINV (gated) -------+-> cal_filter into a_p        |      MPout/MNout
+    vcmp -----+--> SUMP -----------------+                              +--> cm_extractor --> vcmp
+    out ----------> INV1N ---------------+-- a_n --> dm_chain --> x_n --+      MNcmp/MPcmp, C_CMP
+    vcmp ---------> SUMN ----------------+
+
+    code[3:0], clk, rst_n --> ddpm_mod (1.2 V) --> stream --> cal_driver (1.2 V) --> cal_g --> CALINV switches
+
+When (x_p, x_n) is (1, 0) MPout charges the load, and when it is (0, 1) MNout discharges
+it. In (1, 1) and (0, 0) the output holds and the pumps of cm_extractor move vcmp, so that
+both branches see the same common mode. Code n holds cal_g high for n of the 16 slots of
+T0 = 32 us, and cal_filter averages the calibration current before it reaches a_p. Code 8
+is the centre of the trim range, and code 0 is the state in which the stream rests once
+rst_n has cleared the modulator.
+
+Ports and supplies
+------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - in
+     - input
+     - Sampled voltage, driven through about 10 kOhm. Rows held from vdd/2 - 40 mV to vdd/2.
+   * - out
+     - output
+     - Buffered voltage into the 40 pF hold capacitor
+   * - stream
+     - input
+     - DDPM trim stream from ddpm_mod, 0 to vddh
+   * - vdd
+     - supply
+     - 0.35 to 0.45 V cold-start rail
+   * - vddh
+     - supply
+     - 1.08 to 1.32 V always-on domain, cal_driver and ddpm_mod only
+   * - vss
+     - ground
+     -
+
+ddpm_mod (rtl/ddpm_mod.sv) runs from vddh on sg13g2_stdcell:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - clk
+     - input
+     - 500 kHz slot clock (T0 = 16 slots = 32 us)
+   * - rst_n
+     - input
+     - Asynchronous, active low. Clears the slot counter and the stream.
+   * - code[3:0]
+     - input
+     - Trim code, 8 at the centre. A static pin.
+   * - stream
+     - output
+     - High for code slots of every 16, spread as dyadic pulses
+
+The specification's corners pair slow transistors with 0.35 V and 0 C (ss_0c_350mv, wcs
+passives, vddh 1.08 V), typical ones with 0.4 V and 27 C (tt_27c_400mv, vddh 1.2 V), and
+fast ones with 0.45 V and 70 C (ff_70c_450mv, bcs passives, vddh 1.32 V).
+
+Where the figures come from
+---------------------------
+
+Every transistor figure is an ngspice run of the whole buffer, with gavota_core extracted
+from its layout (capacitance only), the six other leaves from their xschem schematics with
+estimated wire loads, and ddpm_mod in Icarus through d_cosim. The input comes through
+10 kOhm with 1 us edges, the clock with real edges, and the load is five cap_cmim plates.
+Unless a line says otherwise, a figure comes from the ``signoff run`` of signoff/gavota.toml
+and signoff/gavota_core.toml in the .ci/run on a clean clone of commit
+5b19458 ("Add the real-number model with its parameter bench, the modulator's testbenches and OpenROAD flow, and the weak_output and ddpm_bits faults; run thd and bandwidth at the crossings"),
+called the CI run below. The transistor benches and the circuit are the same as in the
+.ci/run of commit "Record the review rows CC1 to CC6 and RM1 to RM5, thd_extracted on the
+layout, and make sim from a fresh clone; drop the output_power pending row", and their
+figures came out the same in both runs.
+
+Model figures come from the real-number model (doc/model.rst) with parameters that the
+model_params bench printed at each corner in the CI run. Noise is not stated: ngspice has
+no periodic noise analysis, and no .noise estimate was run.
+
+Electrical characteristics
+--------------------------
+
+THD, gain, bandwidth and the step use 40 mV peak at 100 Hz around vdd/2 and code 8 with the
+stream running, unless a line says otherwise. Min and max are over the three corners, and
+typ is tt_27c_400mv.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Condition
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Origin
+   * - Follower gain
+     - fundamental, in to out
+     - 0.965 (ff)
+     - 0.974
+     - 0.998 (ss)
+     - 0.95 to 1.05
+     - transistors, thd bench
+   * - THD
+     - 40 mV peak, 100 Hz
+     - 0.53 % (tt)
+     - 0.53 %
+     - 1.56 % (ss)
+     - 3 % at tt, 5 % at every corner
+     - transistors, thd bench
+   * - THD, core extracted
+     - as above, tt only
+     -
+     - 0.534 %
+     -
+     - 3 %
+     - extracted core, gavota_core's thd bench
+   * - THD, 60 mV peak
+     - tt only
+     -
+     - 0.66 %
+     -
+     - 2 % (stretch)
+     - transistors, thd bench at amp = 0.06
+   * - Offset at code 8
+     - DC input at vdd/2, nominal devices
+     - -2.31 mV (tt)
+     - -2.31 mV
+     - -1.84 mV (ss)
+     - 10 mV
+     - transistors, offset bench
+   * - Offset after trim
+     - 20 mismatch seeds, tt
+     - -2.78 mV
+     - -1.34 mV (mean)
+     - -0.12 mV
+     - 6 mV on 18 of 20
+     - transistors, trim bench
+   * - Closed-loop bandwidth
+     - -3 dB, 40 mV tones of 1 to 8 kHz
+     - 1714 Hz (ss)
+     - 8 kHz or more
+     - 8 kHz or more
+     - 1 kHz
+     - transistors, bandwidth bench
+   * - Step overshoot
+     - 20 mV step, worse edge
+     - 8.81 % (ff)
+     - 19.2 %
+     - 19.2 % (tt)
+     - 20 %
+     - transistors, step bench
+   * - Step settling
+     - error 2 ms after the step, worse edge
+     - 0.04 mV (ss)
+     - 0.12 mV
+     - 0.71 mV (ff)
+     - 2 mV
+     - transistors, step bench
+   * - Start-up
+     - output within 10 mV of the input
+     - 0.03 ms (ff)
+     - 0.06 ms
+     - 0.80 ms (ss)
+     - 5 ms
+     - transistors, startup bench
+   * - OTA power
+     - code 8, stream running, from vdd
+     - 1.50 nW (ss)
+     - 28.7 nW
+     - 294 nW (ff)
+     - 30 nW at tt, 15 nW stretch
+     - transistors, offset bench
+   * - Model against transistors
+     - THD, 40 mV, code 8, tt
+     -
+     - 0.19 pp (model 0.85 %, transistors 0.66 %)
+     -
+     - 1.0 pp
+     - model and transistors, model bench
+
+The model_params bench measures each block with its next stage as load, and the model
+takes its parameters from it (doc/model.rst). Its slews are held by project rows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_0c_350mv
+     - tt_27c_400mv
+     - ff_70c_450mv
+     - Limit
+   * - Output rise slew, MPout into 40 pF
+     - 351 V/s
+     - 4259 V/s
+     - 14463 V/s
+     - 251 V/s
+   * - Output fall slew, MNout into 40 pF
+     - 361 V/s
+     - 1455 V/s
+     - 3086 V/s
+     - 251 V/s
+   * - vcmp rise slew
+     - 595 V/s
+     - 15051 V/s
+     - 73291 V/s
+     - 251 V/s
+   * - vcmp fall slew
+     - 2405 V/s
+     - 8789 V/s
+     - 17868 V/s
+     - 600 V/s
+   * - Branch delay through dm_chain
+     - 25.9 us
+     - 1.93 us
+     - 0.30 us
+     - recorded
+
+A 40 mV tone at 1 kHz, the bandwidth condition, peaks at 251 V/s. The plan's budget of
+600 V/s for every slew at ss_0c_350mv is met by the vcmp fall alone (doc/failures.rst).
+
+The THD against amplitude from the model is in the plots below. The output ripple at
+code 8 is 0.17 mV pp at tt, 0.07 mV at ss and 0.86 mV at ff, and vcmp moves by 23.5, 39.1
+and 19.1 mV pp (offset bench).
+
+Corner crossings
+----------------
+
+The crossings of process, supply, temperature and passives were run outside CI, one
+signoff sim call for each bench and crossing (doc/crossings.rst): ff at 0.35 V, ss at
+0.45 V, sf and fs at 0.4 V, and tt with wcs and bcs passives. The thd and bandwidth benches
+ran with the core extracted, the gain, offset, step and start-up benches on the schematic
+before the core was drawn, and the step again with the core extracted at tt with bcs
+passives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Worst crossing
+     - Limit
+   * - THD, 40 mV
+     - 1.54 % (ff_70c_350mv)
+     - 5 %
+   * - Follower gain
+     - 0.939 (ff_70c_350mv), missed
+     - 0.95 to 1.05
+   * - Offset at code 8
+     - 4.44 mV (ss_0c_450mv)
+     - 10 mV
+   * - Step overshoot
+     - 30.7 % (tt_27c_400mv_bcs, core extracted), missed
+     - 20 %
+   * - Bandwidth
+     - 8 kHz or more at every crossing
+     - 1 kHz
+   * - Start-up
+     - 0.175 ms (ss_0c_450mv)
+     - 5 ms
+
+Input range
+-----------
+
+The offset and power rows hold at every corner for a DC input from vdd/2 - 40 mV to vdd/2
+(offset bench swept by ``make input-range``, schematic, doc/input_range.rst). At tt the OTA
+power passes 30 nW at -60 and +20 mV, and at ff the buffer does not follow at -80 mV.
+
+Trim
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_27c_400mv
+     - Limit
+     - Origin
+   * - Code 0 from code 8
+     - 19.8 mV
+     - 15 mV or more
+     - transistors, trimsweep bench
+   * - Code 15 from code 8
+     - 15.7 mV
+     - 15 mV or more
+     - transistors, trimsweep bench
+   * - Largest step between codes
+     - 2.72 mV
+     - 3 mV or less
+     - transistors, trimsweep bench
+   * - Offset with the clock stopped under reset
+     - 17.7 mV (8.1 at ss, 20.6 at ff)
+     - recorded
+     - transistors, offset bench
+
+With rst_n asserted and the clock stopped the stream rests low, cal_g stays low with the
+pMOS gate on, and the buffer takes the offset of code 0.
+
+Mismatch
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 20 transistor seeds
+     - 200 model seeds
+   * - Offset before trim (code 8), mean
+     - -1.46 mV
+     - -0.61 mV
+   * - Offset before trim, 1 sigma
+     - 2.13 mV
+     - 1.80 mV
+   * - Offset before trim, range
+     - -5.07 to 2.41 mV
+     - -6.31 to 3.87 mV
+   * - Offset after trim, range
+     - -2.78 to -0.12 mV
+     - -3.32 to -0.65 mV
+   * - Offset after trim, 1 sigma
+     - 0.88 mV
+     - 0.67 mV
+   * - Seeds within 6 mV after trim
+     - 20 of 20
+     - 200 of 200
+   * - Codes chosen
+     - 6 to 9
+     - 5 to 10
+
+The transistor seeds are the 20 fixed seeds of the offset_trimmed row at tt_27c_400mv. Each
+seed takes the offsets with cal_g held low and high, interpolates its code and confirms it
+in one transient with the stream running. The model seeds move the trip loci by each device's threshold and current-factor spread, from the kit's Pelgrom coefficients and the device areas as drawn (doc/model.rst), with the parameters of the CI run at tt_27c_400mv (`make model-seeds`). The model's trim takes the offsets with cal_g held low and high from the shifted loci and confirms the code in a model transient. The model's spread before trim (1.80 mV) is a little below that of the transistor seeds (2.13 mV), and its trimmed offsets sit about 0.5 mV lower.
+
+Power
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Supply
+     - ss_0c_350mv
+     - tt_27c_400mv
+     - ff_70c_450mv
+     - Origin
+   * - OTA, code 8
+     - vdd
+     - 1.50 nW
+     - 28.7 nW
+     - 294 nW
+     - transistors, offset bench
+   * - cal_driver, code 8
+     - vddh
+     - 8.77 nW
+     - 28.5 nW
+     - 111 nW
+     - transistors, offset bench
+   * - ddpm_mod, code 8
+     - vddh
+     -
+     - 311 nW
+     -
+     - routed netlist, OpenSTA
+
+ddpm_mod's power is one OpenSTA run on the routed netlist with its parasitics and the
+typical 1.2 V, 25 C Liberty of sg13g2_stdcell, with every pin's activity from a VCD of the
+routed netlist in Icarus at code 8 and the 500 kHz clock. Of it, 6.7 nW is leakage. The stock flow's own power report is vectorless at the slow and fast
+corners and is not used. doc/corners.rst splits the OTA power by leaf.
+
+Logic
+-----
+
+ddpm_mod is a 4-bit slot counter, a bit select and an output register. Slot k (1 to 15)
+carries code bit 3 - tz(k), where tz(k) is the number of trailing zeros of k, and slot 0
+stays low, after Equation 10 of the reference. rst_n clears the counter and the register
+asynchronously, so the stream rests low (cal_g low, pMOS gate on) while the part is held in
+reset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+     - Origin
+   * - Mismatched frames against the reference of superposed dyadic pulses
+     - 0
+     - 0
+     - Icarus, tb/ddpm_mod_tb.sv, three frames of each code and a reset from every slot
+   * - Codes compared
+     - 16
+     - 16
+     - as above
+   * - Unknown outputs after reset
+     - 0
+     - 0
+     - Icarus, tb/ddpm_mod_reset_tb.sv, 12 asynchronous resets across the frame
+   * - Router violations
+     - 0
+     - 0
+     - OpenROAD flow, flow/run.sh
+   * - Setup and hold slack, slow Liberty (1.08 V, 125 C), 5 % derate
+     - 1598.3 ns setup, 0.374 ns hold
+     - 0 ns or more
+     - OpenSTA on the routed design and its SPEF
+   * - Setup and hold slack, fast Liberty (1.32 V, -40 C), 5 % derate
+     - 1599.2 ns setup, 0.128 ns hold
+     - 0 ns or more
+     - as above
+
+The block is placed in a 60 um square core (die 95 um) on sg13g2_stdcell, because the
+platform's TopMetal1 straps need about 54 um of core width. The clock period is 2000 ns, so
+setup slack is large, and the hold slack comes from the delay cells that the flow puts on
+the input paths.
+
+.. image:: ddpm_mod_routed.png
+
+What is not met
+---------------
+
+signoff/pending lists every row that is missed and every part that is not built, with its
+best figure. At the CI run these were:
+
+- Step overshoot at the crossing tt_27c_400mv_bcs: 30.7 % on the rising edge with the core
+  extracted, against 20 %.
+- Follower gain at the crossing ff_70c_350mv: 0.939, against 0.95.
+- Input range: the rows hold at every corner from vdd/2 - 40 mV to vdd/2 only.
+- Follower gain against code: the static gain at codes 0 and 15 is not held within 0.95 to
+  1.05 at every corner (calinv_gain).
+- Unit trip point: the unit inverter trips 25 mV below vdd/2 at tt (unit_trip).
+- Input kick: cal_g edges move in by 0.78 mV pp at tt and 2.11 mV pp at ff, against the
+  plan's 0.5 mV.
+- CI time: 381 core-minutes and 63 minutes on 8 cores, against 180 core-minutes and the
+  30-minute aim.
+- The static binary-weighted trim beside DDPM is later work.
+
+Every row of the specification is met at the three corners in the CI run. The stretch row
+power_low (15 nW) is missed at 28.7 nW, and thd_60mv is met at 0.66 %.
+
+Plots
+-----
+
+Each plot is drawn by a make target from the run that it names.
+
+.. image:: follower_tt.png
+
+Input and output of the thd bench at tt_27c_400mv (40 mV peak, 100 Hz, code 8, core
+extracted), from the .ci/run of commit "Record the review rows CC1 to CC6 and RM1 to RM5,
+thd_extracted on the layout, and make sim from a fresh clone; drop the output_power pending
+row", drawn with the plotting call of benches/follower.py (`make sim` draws the same plot
+from its own run).
+
+.. image:: model_thd.png
+
+Trimmed THD against amplitude at the three corners, from the model, with the parameters
+that the model_params bench printed in the CI run (`make model-thd MODEL_RUN=...` and
+`make model-doc-plots`). The model agrees with the transistors at tt (0.85 % against 0.66 % at 40 mV in the model bench) and at ff at code 8 (1.35 % against 1.42 % in the thd bench), but gives a third of the transistor THD at ss (0.51 % against 1.56 %), so its ss curve is not a prediction. At ff the model's trim picks code 9, and from 60 mV on the ff curve shows where the model's trip tables end rather than the circuit (doc/model.rst). The transistor THD was run at 40 mV at every corner and at 60 mV at tt.
+
+.. image:: trim_tt.png
+
+Offset against code at tt_27c_400mv, from the trimsweep bench of the CI run (`make
+datasheet-plots`).
+
+.. image:: offset_seeds.png
+
+Offset before trim (code 8) and after trim, for the 20 transistor seeds of the trim bench in
+the CI run and for the 200 model seeds of `make model-seeds` with the CI run's parameters.
+The red lines mark the 6 mV window.
+
+.. image:: gavota_core_layout.png
+
+The drawn core, gavota_core, from layout/gavota_core.tcl (`make layout-png`). doc/layout.rst
+gives its floorplan and extracted wiring.

@@ -7,7 +7,8 @@ PMU on IHP SG13G2. It takes the sampled fractional open-circuit voltage through 
 (DB-OTA) after Toledo et al., "Dynamic and Static Calibration of Ultra-Low-Voltage,
 Digital-Based Operational Transconductance Amplifiers" (Electronics, 2020), Section 2. Its
 offset is trimmed by a gated calibration inverter driven with a 4-bit dyadic digital pulse
-modulated (DDPM) stream from the 1.2 V always-on domain.
+modulated (DDPM) stream from the 1.2 V always-on domain. The datasheet, doc/datasheet.rst,
+gives every figure with its condition, corners and origin.
 
 ## Block diagram
 
@@ -35,22 +36,16 @@ dummy switches on cal_gb take back part of the charge that each cal_g edge puts 
 calibration devices. doc/corners.rst gives the current by leaf, the loop speed and the
 averaging time at each corner, and doc/failures.rst the reasons for the sizes.
 
-The input core (INV1P, INV1N, CALINV and its switches) is drawn in Magic by
-layout/gavota_core.tcl, with the pair in common-centroid rows between shorted dummies.
-doc/layout.rst gives its floorplan, checks and extracted wiring.
-
-![gavota_core layout](doc/gavota_core_layout.png)
-
 ## Results
 
 The figures are simulations of the buffer with gavota_core extracted from its layout
 (capacitance only) and the six other leaves from their xschem schematics with estimated
 wire loads, with the modulator in Icarus through d_cosim. Every figure comes from the whole
 `signoff run` of signoff/gavota.toml and signoff/gavota_core.toml in one .ci/run on a clean
-clone of commit "Record the review rows CC1 to CC6 and RM1 to RM5, thd_extracted on the
-layout, and make sim from a fresh clone; drop the output_power pending row". The circuit
-last changed with the redrawn core. Against that commit's .ci/run only the offset bench's
-figures moved, because the bench now meters each leaf (doc/corners.rst).
+clone of commit 5b19458 ("Add the real-number model with its parameter bench, the
+modulator's testbenches and OpenROAD flow, and the weak_output and ddpm_bits faults; run
+thd and bandwidth at the crossings"), which ended SIGNOFF PASS for both. The transistor
+rows gave the same figures as in the .ci/run of commit f165f48, before the model was added.
 
 | row | limit | tt_27c_400mv | ss_0c_350mv | ff_70c_450mv |
 |---|---|---|---|---|
@@ -74,13 +69,33 @@ figures moved, because the bench now meters each leaf (doc/corners.rst).
 | vcmp ripple at code 8 | 40 mV pp | 23.5 mV | 39.1 mV | 19.1 mV |
 | input kick, in_ripple_pp_mv | 0.5 mV pp | 0.78 mV | 0.15 mV | 2.11 mV |
 | offset with the clock stopped under reset | recorded | 17.7 mV | 8.1 mV | 20.6 mV |
+| model THD against transistors, 40 mV, code 8 (model_agreement) | 1.0 pp | 0.19 pp (model 0.85 %, transistors 0.66 %) | | |
+| output rise and fall slew (output_rise_slew, output_fall_slew) | 251 V/s | 4259 / 1455 V/s | 351 / 361 V/s | 14463 / 3086 V/s |
+| vcmp rise and fall slew (vcmp_rise_slew, vcmp_fall_slew) | 251 V/s, 600 V/s | 15051 / 8789 V/s | 595 / 2405 V/s | 73291 / 17868 V/s |
+
+The modulator's rows are judged once, in Icarus and in the OpenROAD flow:
+
+| row | limit | figure |
+|---|---|---|
+| mismatches against the reference of superposed dyadic pulses (modulator_bench) | 0 | 0 |
+| codes compared over whole frames (modulator_codes) | 16 | 16 |
+| unknown outputs after reset (modulator_reset) | 0 | 0 |
+| router violations (flow_violations) | 0 | 0 |
+| setup and hold slack at the slow Liberty, 5 % derate (flow_setup_slow, flow_hold_slow) | 0 ns | 1598.3 ns setup, 0.374 ns hold |
+| setup and hold slack at the fast Liberty, 5 % derate (flow_setup_fast, flow_hold_fast) | 0 ns | 1599.2 ns setup, 0.128 ns hold |
+| ddpm_mod power at code 8, typical 1.2 V Liberty, routed with parasitics | reported apart | 311 nW |
+
+Four planted faults are caught in the .ci/run: cm_taps (cm_extractor on the inverted taps,
+offset_code8), weak_output (MNout at a quarter of its width, output_fall_slew), core_dummy
+(a floating dummy in the core's layout, LVS of gavota_core) and ddpm_bits (the slot select
+in reversed bit order, modulator_bench).
 
 The limits of the output stage's power, the two ripples and the input kick are the plan's
 budgets, not rows. doc/corners.rst gives the power of every leaf at each corner. With the
 meters in the offset deck the operating point at ss falls back to ngspice's transient one,
 and the ss offset at code 8 moved from +0.63 to -1.84 mV: at ss the rest point depends on
-where the run starts (doc/corners.rst). The modulator's own power is not simulated,
-because it runs in Icarus. The 20 trimmed seeds land at codes 6
+where the run starts (doc/corners.rst). The modulator's power comes from OpenSTA on the routed
+netlist (flow bench), apart from the OTA and the driver. The 20 trimmed seeds land at codes 6
 to 9, with the gain at their code between 0.935 and 1.030 (trim bench, gain_at_code). The
 gain of the static states is not yet held near one at the end codes (signoff/pending,
 calinv_gain). The rows and parts that are not met or not built are listed in
@@ -96,6 +111,14 @@ CI run, drawn with the plotting call of benches/follower.py, which `make sim` ru
 build/sim/follower_tt.png. The thick input trace is the kick of each cal_g edge on the
 10 kOhm source. The output starts from the operating point with cal_g low (code 0) and
 settles within the 0.6 ms before the measured period.
+
+## Layout
+
+The input core (INV1P, INV1N, CALINV and its switches) is drawn in Magic by
+layout/gavota_core.tcl, with the pair in common-centroid rows between shorted dummies.
+doc/layout.rst gives its floorplan, checks and extracted wiring.
+
+![gavota_core layout](doc/gavota_core_layout.png)
 
 ## Ports
 
@@ -143,6 +166,15 @@ the 20 trim seeds' static offsets at ss and ff (doc/seeds.rst), the gain, offset
 benches at the crossings of process, supply, temperature and passives (doc/crossings.rst),
 and the offset bench over the DC input (doc/input_range.rst).
 
+`make modulator` runs the modulator's two Icarus testbenches into build/modulator/, and
+`make flow` takes ddpm_mod through the OpenROAD flow into build/flow/ (about a minute);
+`make flow-png` draws doc/ddpm_mod_routed.png from it. `make model-thd` and `make
+model-seeds` run the real-number model (doc/model.rst) for THD against amplitude at every
+corner and for 200 mismatch seeds, with the parameters that the model_params bench printed
+in the signoff run under MODEL_RUN (build/signoff/gavota by default), into build/model/.
+`make datasheet-plots RUN_LABEL=...` draws the trim curve and the seed histograms of
+doc/datasheet.rst from the signoff run under RUN.
+
 `make thd-codes` runs the THD bench at typical with codes 0 and 15 (about 15 minutes each,
 two at a time with -j2) and writes their thd_pct and gain into build/thd_codes.txt.
 `make gain-corners` runs the static gain bench at every corner into build/gain_corners.txt,
@@ -153,7 +185,9 @@ because signoff leaves out a bench that no row reads.
 - signoff, the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is
   signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 - ngspice 45 with OSDI and XSPICE d_cosim, Icarus Verilog 13, xschem, Magic, GNU make,
-  and KLayout's Python module for the layout plot.
+  and KLayout's Python module for the layout plots.
+- Yosys and OpenROAD with the stock OpenROAD flow scripts under $FLOW_HOME (platform
+  ihp-sg13g2), for the modulator's flow.
 - The IHP SG13G2 PDK under $PDK_ROOT (ihp-sg13g2), with its ngspice models.
 - Python 3.11 with the packages pinned in requirements.txt (spicelib, numpy, matplotlib,
   pytest). The measurement code is the package gavota/.
