@@ -1,5 +1,4 @@
 import math
-import os
 import re
 import subprocess
 import sys
@@ -7,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
+from benches.trim import COSIM_FAILURES, BenchError, environment, positive, shared_source
 from gavota.errors import MeasurementError
 from gavota.model import LOCI, LOCUS_POINTS, MIXED, ModelError, check_parameters
 
@@ -14,38 +14,8 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # ngspice ends a transient that stops with timestep too small without an error line
 ABORTS = ("simulation(s) aborted", "Timestep too small", "doAnalyses: TRAN:  Timestep too small")
-COSIM_FAILURES = ("can not be reused", "mismatched XSPICE/co-simulator")
-
 
 MEASURE_LINE = re.compile(r"\s*(\w+)\s*=\s*(\S+)")
-
-
-class BenchError(Exception):
-    pass
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
-
-
-def positive(name):
-    text = environment(name)
-    try:
-        value = float(text)
-    except ValueError:
-        raise BenchError(f"{name} is not a number ({text!r})") from None
-    if not (math.isfinite(value) and value > 0):
-        raise BenchError(f"{name} must be positive, got {text}")
-    return value
-
-
-def shared_source(relative):
-    # ddpm_cosim.sp reaches the d_cosim card through $ROOT, which ngspice does not expand
-    text = (ROOT / relative).read_text().replace("$ROOT", str(ROOT))
-    return f"* {relative}\n{text.rstrip()}\n"
 
 
 def run_ngspice(run_dir, deck, name):
