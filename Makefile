@@ -28,9 +28,12 @@ $(PACKAGES): requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# The follower at typical with the core drawn, so the layout is built first
+# The follower at typical with the core drawn, so the layout is built first. signoff sim
+# empties SIM_RUN/signoff on each run.
+SIM_RUN ?= build/sim
+
 sim: all layout $(PACKAGES)
-	$(PYTHON) -m benches.follower build/sim
+	$(PYTHON) -m benches.follower $(SIM_RUN)
 
 test: $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
@@ -79,7 +82,7 @@ thd-codes: $(THD_CODE_LINES)
 	@cat build/thd_codes.txt
 
 # STATIC GAIN AT EVERY CORNER
-# No row reads the gain bench, so signoff run leaves it out; this target runs it per corner.
+# The gain bench at each corner alone, with its whole printout in build/gain_corners.txt.
 GAIN_CORNERS := tt_27c_400mv ss_0c_350mv ff_70c_450mv
 
 build/gain_%.txt: all $(PACKAGES) FORCE

@@ -106,19 +106,19 @@ vg cal_g 0 0
 vgb cal_gb 0 %(vddh).6g
 
 * FIRST STAGE AND CHAIN
-xcore in in vcmp a_p a_n cal_up cal_dn cal_g cal_gb vdd 0 gavota_core
-xfilter cal_up cal_dn a_p a_n vdd 0 cal_filter
+xcore in in a_p a_n cal_up cal_dn cal_upn cal_dnp cal_g cal_gb vdd 0 gavota_core
+xfilter cal_up cal_dn cal_upn cal_dnp a_p a_n vdd 0 cal_filter
 xsum vcmp a_p a_n vdd 0 sum_network
 xchain a_p a_n x_p x_n x_pb x_nb vdd 0 dm_chain
 
 * CALIBRATION CURRENT AT CAL_G LOW AND HIGH
-xcore_l in in vcmp a_pl a_nl cal_upl cal_dnl 0 vddh_l vdd 0 gavota_core
-xfilter_l cal_upl cal_dnl a_pl a_nl vdd 0 cal_filter
+xcore_l in in a_pl a_nl cal_upl cal_dnl cal_upn_l cal_dnp_l 0 vddh_l vdd 0 gavota_core
+xfilter_l cal_upl cal_dnl cal_upn_l cal_dnp_l a_pl a_nl vdd 0 cal_filter
 vap_l a_pl 0 %(mid).6g
 van_l a_nl 0 %(mid).6g
 vgb_l vddh_l 0 %(vddh).6g
-xcore_h in in vcmp a_ph a_nh cal_uph cal_dnh vddh_h 0 vdd 0 gavota_core
-xfilter_h cal_uph cal_dnh a_ph a_nh vdd 0 cal_filter
+xcore_h in in a_ph a_nh cal_uph cal_dnh cal_upn_h cal_dnp_h vddh_h 0 vdd 0 gavota_core
+xfilter_h cal_uph cal_dnh cal_upn_h cal_dnp_h a_ph a_nh vdd 0 cal_filter
 vap_h a_ph 0 %(mid).6g
 van_h a_nh 0 %(mid).6g
 vg_h vddh_h 0 %(vddh).6g
@@ -326,8 +326,8 @@ vin_a in_a 0 pwl(0 %(p_low).6g %(t1).6g %(p_low).6g %(t2).6g %(p_high).6g %(t3).
 vin_b in_b 0 pwl(0 %(n_low).6g %(t1).6g %(n_low).6g %(t2).6g %(n_high).6g %(t3).6g %(n_high).6g %(t4).6g %(n_low).6g)
 
 * COPY A, BRANCH P
-xcore_a in_a 0 vcmp a_pa a_na cal_upa cal_dna cal_g cal_gb vdd 0 gavota_core
-xfilter_a cal_upa cal_dna a_pa a_na vdd 0 cal_filter
+xcore_a in_a 0 a_pa a_na cal_upa cal_dna cal_upn_a cal_dnp_a cal_g cal_gb vdd 0 gavota_core
+xfilter_a cal_upa cal_dna cal_upn_a cal_dnp_a a_pa a_na vdd 0 cal_filter
 xsum_a vcmp a_pa a_na vdd 0 sum_network
 xchain_a a_pa a_na x_pa x_na x_pba x_nba vdd 0 dm_chain
 xcm_a x_pa x_na vcmp_a vdd 0 cm_extractor
@@ -335,8 +335,8 @@ xout_a x_pa x_nba out_a vdd 0 output_stage
 %(load_a)s
 
 * COPY B, BRANCH N
-xcore_b vdd in_b vcmp a_pb a_nb cal_upb cal_dnb cal_g cal_gb vdd 0 gavota_core
-xfilter_b cal_upb cal_dnb a_pb a_nb vdd 0 cal_filter
+xcore_b vdd in_b a_pb a_nb cal_upb cal_dnb cal_upn_b cal_dnp_b cal_g cal_gb vdd 0 gavota_core
+xfilter_b cal_upb cal_dnb cal_upn_b cal_dnp_b a_pb a_nb vdd 0 cal_filter
 xsum_b vcmp a_pb a_nb vdd 0 sum_network
 xchain_b a_pb a_nb x_pb x_nb x_pbb x_nbb vdd 0 dm_chain
 xcm_b x_pb x_nb vcmp_b vdd 0 cm_extractor
@@ -425,8 +425,8 @@ vap a_p 0 %(mid).6g
 van a_n 0 %(mid).6g
 
 * CORE, AVERAGER AND DRIVER
-xcore in in vcmp a_p a_n cal_up cal_dn cal_g cal_gb vdd 0 gavota_core
-xfilter cal_up cal_dn a_p a_n vdd 0 cal_filter
+xcore in in a_p a_n cal_up cal_dn cal_upn cal_dnp cal_g cal_gb vdd 0 gavota_core
+xfilter cal_up cal_dn cal_upn cal_dnp a_p a_n vdd 0 cal_filter
 xdriver stream cal_g cal_gb vddh 0 cal_driver
 
 .control

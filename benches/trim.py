@@ -16,6 +16,7 @@ SLOT = 2e-6  # modulator clock period
 PERIOD = CODE_STEPS * SLOT
 MEASURED_PERIODS = 8
 SHARE_TOLERANCE = 0.01  # of one period, against code/16
+GAIN_AIM = 0.03  # the 20 % margin inside the 0.95 to 1.05 of the follower rows
 INPUT_TOLERANCE = 50e-6
 
 STATIC_DECK = """\
@@ -333,6 +334,7 @@ def main():
     print(f"code = {code}")
     print(f"trimmed_ok = {int(abs(offset_after) <= window_mv)}")
     print(f"gain_at_code = {gain:.6g}")
+    print(f"gain_near_one = {int(abs(gain - 1) <= GAIN_AIM)}")
 
 
 if __name__ == "__main__":

@@ -144,7 +144,7 @@ names the variants); the runs in the last column give the current figures in CI.
      - serious
      - Open. Units that trip at vdd/2 at tt moved the ff trip point 47 mV above vdd/2
        and put vcmp at the rail (doc/failures.rst).
-     - power row at tt; the DC input sweep is not made yet.
+     - power row at tt in CI; ``make input-range`` (doc/input_range.rst).
    * - CR5
      - The trim curve bows: code 8 sits 2.7 mV from the interpolation, and span_high
        misses by 0.2 mV.
@@ -186,7 +186,8 @@ names the variants); the runs in the last column give the current figures in CI.
      - Codes 1 and 15 repeat every 32 us and need a longer average than code 8.
      - serious
      - The fixed pole of CR1. Only code 8 is run in CI.
-     - offset bench at code 8 at every corner. Codes 1 and 15 at ff are not run yet.
+     - offset bench at code 8 at every corner in CI; trimsweep at tt in CI runs codes 1
+       and 15. Codes 1 and 15 are not run at ff.
    * - RV3
      - A diode averager's time constant spans too far for one fixed window.
      - serious
@@ -302,3 +303,119 @@ built. The last column names the run of the built parts that covers each.
        (CC5). The offset bench with the meters finished at ff_70c_450mv with the core
        extracted (signoff sim, and the .ci/run).
      - offset bench at ff_70c_450mv in CI.
+
+Review of the built specification and of the changed trim
+---------------------------------------------------------
+
+BR1 to BR10 were found on the buffer with the whole specification built, from its clean-clone
+.ci/run, own decks on its netlists, and a fresh clone read as an integrator would. TR1 to TR6
+were found by working the changed trim plan (every calibration device on inp, a pMOS and an
+nMOS component in each half) through cases before it was built, with DC sweeps of one unit
+and a screen of the node equation. The last column names a run that CI or a recorded make
+target makes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 34 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - BR1
+     - The trim offset follows the input level: static gain 1.15 at code 0 and 0.80 at
+       code 16 at tt, because the vcmp pMOS dominates the pull-up half and the inp nMOS
+       the pull-down half.
+     - serious
+     - Every calibration device on inp, each half with a pMOS and an nMOS component of one
+       shape (doc/failures.rst, "Trim offset moved with the input level"). The end-code
+       gains still miss 0.95 at tt (code 15) and ss (code 0).
+     - gain bench at every corner in CI (rows gain_code0 and gain_code15, pending); trim
+       bench prints gain_at_code and gain_near_one for each seed.
+   * - BR2
+     - The 19.2 % step overshoot at tt is two level-dependent halves settling apart.
+     - serious
+     - One shape for both halves removes the level dependence at code 8; what remained
+       was slew times loop delay, cut by rppd degeneration of MPout and MNout.
+     - step bench at every corner in CI.
+   * - BR3
+     - The trim path (cal_driver and ddpm_mod) draws about twelve times the OTA.
+     - serious
+     - Not in this work: the static trim mode and a cheaper modulator come next.
+     - offset bench (driver_power_nw) and flow bench (modulator_power_nw) in CI.
+   * - BR4
+     - The thd bench and the model bench's transistor follower gave 0.534 % and 0.658 %
+       at one condition.
+     - serious
+     - The model's deck now reads as the thd deck, element for element, with the same
+       .param and .tran lines. Element order or a numeric .tran moved one period's THD by
+       up to 0.13 pp, because the relay loop takes another path (doc/model.rst).
+     - model bench in CI (transistor_thd_pct against thd_pct of the thd bench at tt);
+       tests/test_model_bench.py.
+   * - BR5
+     - The model misses the averaging lag at ss and the kit's width and length draws.
+     - serious
+     - Not in this work.
+     - model bench at tt in CI.
+   * - BR6
+     - A declaration initialiser passes the reset test.
+     - moderate
+     - Not in this work.
+     - modulator bench in CI.
+   * - BR7
+     - The datasheet reads as a results note.
+     - serious
+     - Partly: the datasheet opens with the power by supply, and the README table has a
+       margin column. The integrator's sections come with the drawn buffer.
+     - doc/datasheet.rst from the .ci/run it names.
+   * - BR8
+     - ``make sim`` ran silent for 32 minutes and reported a row it did not run.
+     - moderate
+     - A progress line each minute, a summary of the two rows it ran with each cell's
+       netlist source, and the THD and gain on the plot.
+     - ``make sim``; tests/test_run_folder.py.
+   * - BR9
+     - Review cells named a gain bench that CI never ran, and RV2 had no cover.
+     - moderate
+     - The gain bench runs in CI with rows, and this table names the runs.
+     - this table against signoff/gavota.toml.
+   * - BR10
+     - The power spread from ss to ff is the topology's.
+     - recorded
+     - None in this work.
+     - offset bench leaf powers at every corner in CI (doc/corners.rst).
+   * - TR1
+     - Every trim component now passes the averagers, whose time constant is ms at ss,
+       so the signal-dependent trim lags there.
+     - serious
+     - One shape for both halves makes the code-8 trim current zero, so nothing lags at
+       code 8; the averager caps were cut to 14 and 10.2 um squares.
+     - thd and step benches at ss in CI (code 8); the end codes at ss are not run.
+   * - TR2
+     - Weights of 0.65 and 2.4 do not cancel at code 8 (code-8 gain about 1.04).
+     - moderate
+     - One shape for both halves (doc/failures.rst); the thd bench at tt gave 1.060 on
+       the first variant, which had two shapes.
+     - thd bench at every corner in CI (follow rows).
+   * - TR3
+     - Fixed weights cannot follow the large-signal need over 40 mV, so the end codes keep
+       a THD and gain error.
+     - moderate
+     - None with fixed weights; the THD rows stay at code 8.
+     - ``make thd-codes`` at tt (codes 0 and 15).
+   * - TR4
+     - The spans and the code-8 offset carry the new mirrors' mismatch.
+     - minor
+     - Mirror devices of 1.8 um2 or more; the seeds' spans are not printed yet.
+     - trim bench, 20 seeds, in CI.
+   * - TR5
+     - The cal pMOS has under 100 mV across it at ss at the low input peak.
+     - minor
+     - Small and main nMOS diodes of 0.3/6, whose gate voltage stays above 0.1 V.
+     - thd bench at ss in CI.
+   * - TR6
+     - The averagers charge from 0 V at start-up, slowly at ss.
+     - minor
+     - Smaller averager caps; start-up at ss measured.
+     - start-up bench at every corner in CI.

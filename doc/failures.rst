@@ -348,3 +348,84 @@ through the same temporary file, and one failed on the missing file.
 
 Fix: none in the Makefile. The sweep targets are started one at a time, as mk/sweeps.mk
 says, and the second batch was started again once the first had built.
+
+Trim offset moved with the input level
+--------------------------------------
+
+The built halves (a pMOS on inp and one on vcmp into the nMOS averager, an nMOS on inp and
+one on vcmp out of the pMOS averager) gave a static gain of 1.147 at code 0 and 0.821 at
+code 15 at tt (gain bench, schematic core). A fixed offset d needs a trim current of
+2 [f(in) - f(in + d)], where f is the unit's pull-up minus pull-down current. The vcmp pMOS
+dominates the pull-up half and grows far faster than that with the input, and the inp
+nMOS does the same in the pull-down half.
+
+Fix: every calibration device is gated from inp, and each half has a pMOS and an nMOS
+component. The pull-up half sinks P + 0.5 N from a_p (a half-unit pMOS into the nMOS
+averager, and a half-unit nMOS pair through a small pMOS mirror of gain 0.5 into it), and
+the pull-down half sources 2 P + N (the nMOS pair out of the pMOS averager, and the pMOS
+through a small nMOS mirror of gain 2 out of it). Both halves have one shape, and the main
+mirrors (2.5 and 1.25) weight them equally, so the trim current at code 8 is zero at every
+input and corner. The gavota_core leaf lost vcmp and gained the ports cal_upn and cal_dnp.
+
+What did not work. Each variant below was one run of the gain bench's deck at each corner,
+with variant netlists of gavota_core and cal_filter on the schematic. Gains are code 0 and
+code 15 (code 15 interpolated between the static states).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - tt_27c_400mv
+     - ss_0c_350mv
+     - ff_70c_450mv
+   * - built halves
+     - 1.147 / 0.821
+     - 1.014 / 0.983
+     - 1.362 / 0.947
+   * - attempt 1: halves of their own shape, P + 0.67 N and 2.5 P + N
+     - 1.022 / 0.953
+     - 0.949 / 1.084
+     - 0.977 / (a static point latched low)
+   * - attempt 2: P + 0.55 N and 2.2 P + N
+     - 0.998 / 0.917
+     - 0.940 / 1.074
+     - not run
+   * - attempt 3: one shape, P + 0.6 N
+     - 1.013 / 0.892
+     - 0.945 / 1.048
+     - 0.945 / 0.930
+   * - one shape, P + 0.5 N, wide short mirrors
+     - 0.979 / 0.951
+     - 0.935 / 1.103
+     - 0.892 / 0.950
+   * - one shape, P + 0.5 N, long narrow mirrors (built)
+     - 0.977 / 0.905
+     - 0.926 / 1.051
+     - 0.973 / 0.966
+
+Attempt 1 holds the end codes best at tt, but its halves differ in shape, so at code 8
+their difference follows the input: the thd bench at tt gave a gain of 1.060 on the
+schematic, past the follower rows' 1.05. With one shape the code-8 gain is set by the
+circuit and not by the trim. A DC screen of the node equation on the unit's own I-V curves
+(reproducing the built halves to 0.005) shows why no fixed weighting holds 0.95 to 1.05 at
+both end codes at every corner: the P : N weight that a fixed offset needs moves by about
+three times between ss (slopes 28.5 and 28.9 mV) and ff (40.7 and 99 mV, the 0.15/20 nMOS in
+moderate inversion), and the best weighting of the screen still leaves about 5.5 %. The gain
+rows at codes 0 and 15 stay in signoff/pending with these figures.
+
+Step overshoot was slew times loop delay
+----------------------------------------
+
+With the trim current at code 8 no longer following the input, the step overshoot at tt rose
+from 13.7 % to 20.9 % on the schematic (step bench, attempt 3). Read on the waveform, the
+output slewed at 4.4 V/ms for about 6 us and stopped 4 to 5 mV past its final value in both
+the built and the new circuit. The built circuit hid part of it, because its code-8 offset
+changed with the level by about 1.6 mV over the 20 mV step, in the direction that shortened
+the rising excursion. Changing the averager capacitors for equal time constants moved the
+overshoot by less than 1 % (10.2, 14 and 17 um cap_cmim on cal_up: 20.9, 21.2 and 21.6 %).
+
+Fix: the rppd degeneration of MPout went from 800 to 2400 squares and that of MNout from 800
+to 1200. It drops about 2 mV at ss, where the output current is 15 nA, so the slow corner's
+slews hardly move, and it halves the rise slew at tt. On the built circuit with the core
+extracted the step bench gave 9.9 % rising and 4.0 % falling at tt and 18.2 % falling at ss
+(signoff sim).

@@ -235,8 +235,50 @@ block run, and the model's figures at ss must not be taken as predictions.
 
 At tt the model moved from 0.56 % to 0.85 % with the intermediate loci, which still meets
 model_agreement against the model bench's own transistor run (0.66 %, with gavota_core
-extracted, in the table above). The thd bench in CI gives 0.53 % with the same netlist,
-options and stimulus. We have not found why the two transistor runs differ by 0.13 pp.
+extracted, in the table above). The thd bench in CI gave 0.53 % with the same netlist,
+options and stimulus.
+
+Transistor THD and rounding
+---------------------------
+
+The two transistor runs differed in how the deck was written, not in what it held. The
+model bench listed the load first and the modulator after the input, and it gave the stop
+time and step cap of .tran as numbers where the thd bench has expressions. Either change
+alters the rounding from the first steps on. The follower's limit cycle then takes another
+path, and the outputs part by more than 0.1 mV within 30 to 60 us. Over the measured period
+they differ mostly in bursts of ringing, near 4 ms and at the end of the run, which reach
+1.4 mV averaged over 20 us and fall into harmonics 2 to 10.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck at tt_27c_400mv
+     - Element order
+     - .tran
+     - THD
+   * - thd bench
+     - thd bench
+     - expressions
+     - 0.534 %
+   * - thd bench, reordered
+     - model bench
+     - expressions
+     - 0.609 %
+   * - model bench, before
+     - model bench
+     - numbers
+     - 0.660 %
+   * - model bench, reordered
+     - thd bench
+     - numbers
+     - 0.536 %
+
+The one-period THD of the transistors is therefore known to about 0.13 pp at tt, which
+is small against the 1.0 pp of model_agreement but not against differences such as those
+between layouts in doc/layout.rst. The model bench now writes its transistor deck exactly as
+the thd bench reads once its includes are expanded, and tests/test_model_bench.py checks
+the elements, parameters and .tran line against benches/thd.sp. Both benches then give
+0.534 % at tt, and thd_error_pp rises to 0.32 pp.
 
 Records outside CI
 ------------------

@@ -34,12 +34,14 @@ SLOPES_MV = {"tt_27c_400mv": (45.0, 31.0), "ss_0c_350mv": (29.0, 28.5), "ff_70c_
 # Devices that set the offset, by cell. Each inverter holds two fingers of each type.
 BRANCH_P = {"gavota_core": ("MP1PA", "MP1PB", "MN1PA", "MN1PB"), "sum_network": ("MPSPA", "MPSPB", "MNSPA", "MNSPB")}
 BRANCH_N = {"gavota_core": ("MP1NA", "MP1NB", "MN1NA", "MN1NB"), "sum_network": ("MPSNA", "MPSNB", "MNSNA", "MNSNB")}
-# cal_g low: the pMOS half into the nMOS diode, mirrored onto a_p. cal_g high: the nMOS half
-# into the pMOS diode, mirrored onto a_p.
-CAL_LOW = {"half": ("gavota_core", ("MCP1", "MCP2")), "diode": ("cal_filter", ("MDN1", "MDN2", "MDN3", "MDN4", "MDN5")),
-           "mirror": ("cal_filter", ("MN1", "MN2", "MN3"))}
-CAL_HIGH = {"half": ("gavota_core", ("MCN1", "MCN2")), "diode": ("cal_filter", ("MDP1", "MDP2", "MDP3", "MDP4")),
-            "mirror": ("cal_filter", ("MP1", "MP2", "MP3"))}
+# cal_g low: the pull-up half, whose pMOS (with the nMOS pair through the small pMOS mirror)
+# feeds the nMOS diode, mirrored onto a_p. cal_g high: the pull-down half, whose nMOS pair (with
+# the pMOS through the small nMOS mirror) feeds the pMOS diode, mirrored onto a_p. The record
+# draws the direct device of each half and leaves the small mirrors out.
+CAL_LOW = {"half": ("gavota_core", ("MCPU",)), "diode": ("cal_filter", ("MDN1", "MDN2")),
+           "mirror": ("cal_filter", ("MN1", "MN2", "MN3", "MN4", "MN5"))}
+CAL_HIGH = {"half": ("gavota_core", ("MCND1", "MCND2")), "diode": ("cal_filter", ("MDP1", "MDP2")),
+            "mirror": ("cal_filter", ("MP1", "MP2"))}
 DEVICE = re.compile(r"\{name=(\w+) ([^}]*)\}")
 LENGTH = re.compile(r"^(\d+(?:\.\d+)?)u$")
 

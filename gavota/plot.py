@@ -26,8 +26,11 @@ def plot_harmonics(harmonics, path, title=None):
     figure.savefig(path)
 
 
-def plot_waveforms(traces, path, start=None, stop=None, title=None):
-    """Plot every trace of a read_raw result against time, shading the window."""
+def plot_waveforms(traces, path, start=None, stop=None, title=None, note=None):
+    """Plot every trace of a read_raw result against time, shading the window.
+
+    note, if given, is set in a box at the lower left, for the figures measured on the traces.
+    """
     time_ms = 1e3 * traces["time"]
     figure = Figure(figsize=(7.0, 3.5), layout="constrained")
     axes = figure.add_subplot()
@@ -43,4 +46,7 @@ def plot_waveforms(traces, path, start=None, stop=None, title=None):
     axes.legend(loc="best", fontsize="small")
     if title:
         axes.set_title(title)
+    if note:
+        axes.text(0.02, 0.04, note, transform=axes.transAxes, va="bottom", ha="left", fontsize="small",
+                  bbox={"boxstyle": "round", "facecolor": "white", "alpha": 0.85})
     figure.savefig(path)

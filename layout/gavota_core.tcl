@@ -129,18 +129,21 @@ set PITCH 3.6
 set NTAP_Y -1.4
 set BUS_A_N -2.3
 set BUS_A_P -3.6
-set BUS_CPS -2.3
+set BUS_CPU -2.3
 set BUS_CAL_UP -3.0
+set BUS_CAL_DNP -3.0
+set BUS_CPD -3.7
 set STRIP_TOP -4.6
 set STRIP_PITCH 1.2
 set STRIP_X -2.4
 set CAL_STRIP_X 32.0
-set SWITCH_Y -7.6
-set BUS_CNS -9.4
-set BUS_CAL_DN -10.1
+set SWITCH_UP_Y -2.8
+set BUS_CAL_UPN -5.3
+set SWITCH_DN_Y -6.4
+set BUS_CAL_DN -8.9
+set VSS_EAST 43.0
 set PTAP_Y -11.6
 set BUS_INN 4.7
-set BUS_VCMP 5.4
 set BUS_INP 6.8
 set BUS_CAL_G 8.2
 set BUS_CAL_GB 8.9
@@ -149,9 +152,7 @@ set INP_LEFT 2.4
 set INN_LEFT -2.6
 set A_P_DOWN 7.0
 set A_N_DOWN 9.0
-set CNS_WEST 20.8
 set INP_RIGHT 22.8
-set VCMP_RIGHT 41.1
 
 # INPUT PAIR PMOS ROW
 # Common centroid along the row: dummy, INV1P, INV1N, INV1N, INV1P, dummy
@@ -164,10 +165,14 @@ for {set column 0} {$column < 6} {incr column} {
 }
 
 # CALIBRATION PMOS
-device XMCP1 sg13_lv_pmos 2.4 2 25.0 1.2
-device XMCP2 sg13_lv_pmos 2.4 2 28.6 1.2
-device XMSWP sg13_lv_pmos 4 0.13 31.8 2.0
-device XMDSWP sg13_lv_pmos 2 0.13 33.9 1.0
+# Both half-unit inverters sit next to the input pair, so the inp bus ends short of
+# every switch gate riser.
+device XMCPU sg13_lv_pmos 1.2 2 25.0 0.6
+device XMCPD sg13_lv_pmos 1.2 2 28.6 0.6
+device XMSWPU sg13_lv_pmos 4 0.13 31.8 2.0
+device XMDSWPU sg13_lv_pmos 2 0.13 33.9 1.0
+device XMSWPD sg13_lv_pmos 4 0.13 36.2 2.0
+device XMDSWPD sg13_lv_pmos 2 0.13 38.3 1.0
 
 # INPUT PAIR NMOS STACK
 # The 20 um long devices lie as horizontal strips, stacked in the same order as the pMOS row
@@ -178,20 +183,27 @@ for {set row 0} {$row < 6} {incr row} {
 }
 
 # CALIBRATION NMOS
-device XMCN1 sg13_lv_nmos 0.15 20 $CAL_STRIP_X $STRIP_TOP polycov 95
-device XMCN2 sg13_lv_nmos 0.15 20 $CAL_STRIP_X [expr {$STRIP_TOP - $STRIP_PITCH}] polycov 90
-device XMSWN sg13_lv_nmos 0.3 0.13 36.4 $SWITCH_Y
-device XMDSWN sg13_lv_nmos 0.15 0.13 38.6 $SWITCH_Y
+# Each series pair shares its west ends and has vss on the east end of its inner strip.
+# The switches stand east of the strips, the pull-up pair above the pull-down pair.
+set cal_strip_names {XMCNU1 XMCNU2 XMCND2 XMCND1}
+for {set row 0} {$row < 4} {incr row} {
+    device [lindex $cal_strip_names $row] sg13_lv_nmos 0.15 20 $CAL_STRIP_X \
+        [expr {$STRIP_TOP - $row * $STRIP_PITCH}] polycov 95
+}
+device XMSWNU sg13_lv_nmos 0.3 0.13 44.0 $SWITCH_UP_Y
+device XMDSWNU sg13_lv_nmos 0.15 0.13 46.4 $SWITCH_UP_Y
+device XMSWND sg13_lv_nmos 0.3 0.13 45.65 $SWITCH_DN_Y
+device XMDSWND sg13_lv_nmos 0.15 0.13 47.85 $SWITCH_DN_Y
 
 # WELL AND SUBSTRATE TIES
 # The n-tap under the pMOS row is the vdd rail and the p-tap under everything the vss rail.
 # Only vss taps the substrate.
-rect nwell -2.1 -1.9 35.0 4.6
-tap nsc nsd -1.5 34.4 $NTAP_Y
-tap psc psd -13.2 42.5 $PTAP_Y
+rect nwell -2.1 -1.9 39.4 4.6
+tap nsc nsd -1.5 38.8 $NTAP_Y
+tap psc psd -13.2 48.2 $PTAP_Y
 
 # PMOS SOURCES AND DUMMIES
-foreach name [concat $pair_names {XMCP1 XMCP2}] drain [concat $pair_drains {D D}] {
+foreach name [concat $pair_names {XMCPU XMCPD}] drain [concat $pair_drains {D D}] {
     lassign [pin $name [expr {$drain eq "S" ? "D" : "S"}]] x y
     vwire m1 $x $y $NTAP_Y 0.26
 }
@@ -269,72 +281,78 @@ via2 $A_N_DOWN $BUS_A_N
 hwire m2 $BUS_INN $INN_LEFT [lindex [pin XMP1NB G] 0]
 vwire m3 $INN_LEFT $BUS_INN [lindex [pin XMN1NB G] 1]
 via2 $INN_LEFT $BUS_INN
-hwire m2 $BUS_INP $INP_LEFT [lindex [pin XMCP1 G] 0]
+hwire m2 $BUS_INP $INP_LEFT [lindex [pin XMCPD G] 0]
 vwire m3 $INP_LEFT $BUS_INP [lindex [pin XMN1PB G] 1]
 via2 $INP_LEFT $BUS_INP
 
 # CALIBRATION PMOS WIRING
-# cps joins both inverter drains, the switch source and the dummy switch
+# Each node joins its inverter drain, the switch source and the dummy switch
 set LEG_P -0.6
-foreach name {XMCP1 XMCP2} {
-    lassign [pin $name D] x y
-    riser $x $y $BUS_CPS
-}
-set cal_up_x [switch_legs XMSWP XMDSWP $LEG_P $BUS_CPS [lindex [pin XMCP1 D] 0] $BUS_CAL_UP]
+lassign [pin XMCPU D] cpu_x y
+riser $cpu_x $y $BUS_CPU
+set cal_up_x [switch_legs XMSWPU XMDSWPU $LEG_P $BUS_CPU $cpu_x $BUS_CAL_UP]
+lassign [pin XMCPD D] cpd_x y
+riser $cpd_x $y $BUS_CPD
+set cal_dnp_x [switch_legs XMSWPD XMDSWPD $LEG_P $BUS_CPD $cpd_x $BUS_CAL_DNP]
 
-lassign [pin XMCP1 G] x y
-riser $x $y $BUS_INP
-lassign [pin XMCP2 G] x y
-riser $x $y $BUS_VCMP
-lassign [gate_up XMSWP 0.35] switch_p_x y
-riser $switch_p_x $y $BUS_CAL_G
-lassign [gate_up XMDSWP 0.35] dummy_p_gate_x y
-riser $dummy_p_gate_x $y $BUS_CAL_GB
+foreach name {XMCPU XMCPD} {
+    lassign [pin $name G] x y
+    riser $x $y $BUS_INP
+}
 
 # CALIBRATION NMOS WIRING
-lassign [pin XMCN1 S] x y
-vwire m1 $x $y $PTAP_Y
-foreach name {XMCN1 XMCN2} {
-    lassign [pin $name D] x y
-    via1 $x $y
-    hwire m2 $y $x $CNS_WEST
-    via2 $CNS_WEST $y
+foreach {upper lower} {XMCNU1 XMCNU2 XMCND2 XMCND1} {
+    lassign [pin $upper D] x upper_y
+    lassign [pin $lower D] x lower_y
+    vwire m1 $x $upper_y $lower_y 0.26
 }
-vwire m3 $CNS_WEST [lindex [pin XMCN1 D] 1] $BUS_CNS
-via2 $CNS_WEST $BUS_CNS
 
-set LEG_N [expr {$SWITCH_Y - 0.8}]
-set cal_dn_x [switch_legs XMSWN XMDSWN $LEG_N $BUS_CNS $CNS_WEST $BUS_CAL_DN]
+# vss leaves the inner strips east of the strip ends, clear of the cnd contact
+lassign [pin XMCNU2 S] x upper_y
+lassign [pin XMCND2 S] x lower_y
+vwire m1 $x $upper_y $lower_y 0.26
+set middle_y [expr {($upper_y + $lower_y) / 2.0}]
+hwire m1 $middle_y $x $VSS_EAST
+vwire m1 $VSS_EAST $middle_y $PTAP_Y 0.26
 
-lassign [pin XMCN1 G] x y
-stack $INP_RIGHT $y
-vwire m3 $INP_RIGHT $BUS_INP $y
+foreach name $cal_strip_names {
+    stack $INP_RIGHT [lindex [pin $name G] 1]
+}
+vwire m3 $INP_RIGHT $BUS_INP [lindex [pin XMCND1 G] 1]
 via2 $INP_RIGHT $BUS_INP
-lassign [pin XMCN2 G] x y
-stack $VCMP_RIGHT $y
-vwire m3 $VCMP_RIGHT $BUS_VCMP $y
-via2 $VCMP_RIGHT $BUS_VCMP
-hwire m2 $BUS_VCMP [lindex [pin XMCP2 G] 0] $VCMP_RIGHT
 
-lassign [gate_up XMSWN 0.35] x y
-stack $x $y
-vwire m3 $x $BUS_CAL_G $y
-via2 $x $BUS_CAL_G
-hwire m2 $BUS_CAL_G $switch_p_x $x
-lassign [gate_up XMDSWN 0.35] x y
-stack $x $y
-vwire m3 $x $BUS_CAL_GB $y
-via2 $x $BUS_CAL_GB
-hwire m2 $BUS_CAL_GB $dummy_p_gate_x $x
+# The drain rows carry cnu and cnd east on metal2 as the switches' node buses
+lassign [pin XMCNU1 S] x cnu_y
+via1 $x $cnu_y
+set cal_upn_x [switch_legs XMSWNU XMDSWNU [expr {$SWITCH_UP_Y - 0.8}] $cnu_y $x $BUS_CAL_UPN]
+lassign [pin XMCND1 S] x cnd_y
+via1 $x $cnd_y
+set cal_dn_x [switch_legs XMSWND XMDSWND [expr {$SWITCH_DN_Y - 0.8}] $cnd_y $x $BUS_CAL_DN]
+
+# SWITCH GATES
+# The pull-down pair's gate risers pass between the pull-up pair's risers.
+proc gate_bus {names bus} {
+    set risers {}
+    foreach name $names {
+        lassign [gate_up $name 0.35] x y
+        riser $x $y $bus
+        lappend risers $x
+    }
+    hwire m2 $bus [tcl::mathfunc::min {*}$risers] [tcl::mathfunc::max {*}$risers]
+}
+
+gate_bus {XMSWPU XMDSWPD XMDSWNU XMSWND} $BUS_CAL_G
+gate_bus {XMDSWPU XMSWPD XMSWNU XMDSWND} $BUS_CAL_GB
 
 # PORTS
 label_port inp m2 10.0 $BUS_INP
 label_port inn m2 [expr {$INN_LEFT + 1.0}] $BUS_INN
-label_port vcmp m2 34.0 $BUS_VCMP
 label_port a_p m2 5.6 $BUS_A_P
 label_port a_n m2 9.3 $BUS_A_N
 label_port cal_up m2 [expr {$cal_up_x - 0.6}] $BUS_CAL_UP
 label_port cal_dn m2 [expr {$cal_dn_x - 0.6}] $BUS_CAL_DN
+label_port cal_upn m2 [expr {$cal_upn_x - 0.6}] $BUS_CAL_UPN
+label_port cal_dnp m2 [expr {$cal_dnp_x - 0.6}] $BUS_CAL_DNP
 label_port cal_g m2 34.0 $BUS_CAL_G
 label_port cal_gb m2 36.0 $BUS_CAL_GB
 label_port vdd m1 0.0 [expr {$NTAP_Y + 0.15}]

@@ -11,13 +11,18 @@ T {INV1N: two unit fingers,
 interleaved with INV1P in the layout} 460 -160 0 0 0.3 0.3 {}
 T {unit-size dummies at the row ends,
 gates tied off} 1040 -160 0 0 0.3 0.3 {}
-T {CALINV pull-up: one unit pMOS on each input,
-so inp and vcmp keep equal weight} -60 230 0 0 0.3 0.3 {}
-T {drain-side gate switch, on while
-cal_g is low (wide, its source sits near 0.3 V)} -40 450 0 1 0.3 0.3 {}
-T {drain-side gate switch,
-on while cal_g is high} -40 620 0 1 0.3 0.3 {}
-T {CALINV pull-down: one unit nMOS on each input} -60 860 0 0 0.3 0.3 {}
+T {calibration inverter, pull-up half (on while cal_g is low):
+pMOS into cal_up, nMOS pair out of cal_upn} -60 240 0 0 0.3 0.3 {}
+T {calibration inverter, pull-down half (on while cal_g is high):
+nMOS pair out of cal_dn, pMOS into cal_dnp} 540 240 0 0 0.3 0.3 {}
+T {half-unit pMOS 1.2/2 to halve
+the trim path current} 960 330 0 0 0.3 0.3 {}
+T {switches sized as before: pMOS 4/0.13
+(its source sits near 0.3 V), nMOS 0.3/0.13} 960 450 0 0 0.3 0.3 {}
+T {half-size dummy switch on the opposite
+phase takes back part of the switch charge} 960 610 0 0 0.3 0.3 {}
+T {two unit nMOS strips in series make a half-unit
+nMOS at the unit's current density} 960 800 0 0 0.3 0.3 {}
 N -80 -100 1360 -100 {lab=vdd}
 N -80 100 1360 100 {lab=vss}
 N 20 -100 20 -70 {lab=vdd}
@@ -84,51 +89,18 @@ N 1340 40 1340 100 {lab=vss}
 N 1300 10 1260 10 {lab=vss}
 N 1260 10 1260 40 {lab=vss}
 N 1260 40 1260 100 {lab=vss}
-N -80 300 300 300 {lab=vdd}
-N 20 300 20 330 {lab=vdd}
-N 20 360 60 360 {lab=vdd}
-N 60 360 60 300 {lab=vdd}
-N -60 360 -20 360 {lab=inp}
-N 220 300 220 330 {lab=vdd}
-N 220 360 260 360 {lab=vdd}
-N 260 360 260 300 {lab=vdd}
-N 140 360 180 360 {lab=vcmp}
-N 20 390 20 420 {lab=cps}
-N 220 390 220 420 {lab=cps}
-N 20 420 340 420 {lab=cps}
-N 140 420 140 450 {lab=cps}
-N 60 480 100 480 {lab=cal_g}
-N 140 480 200 480 {lab=vdd}
-N 140 510 140 540 {lab=cal_up}
-N 140 540 260 540 {lab=cal_up}
-N 140 580 260 580 {lab=cal_dn}
-N 140 580 140 610 {lab=cal_dn}
-N 60 640 100 640 {lab=cal_g}
-N 140 640 200 640 {lab=vss}
-N 140 670 140 700 {lab=cns}
-N 20 700 340 700 {lab=cns}
-N 20 700 20 730 {lab=cns}
-N 220 700 220 730 {lab=cns}
-N -60 760 -20 760 {lab=inp}
-N 20 760 60 760 {lab=vss}
-N 60 760 60 820 {lab=vss}
-N 20 790 20 820 {lab=vss}
-N 140 760 180 760 {lab=vcmp}
-N 220 760 260 760 {lab=vss}
-N 260 760 260 820 {lab=vss}
-N 220 790 220 820 {lab=vss}
-N -80 820 300 820 {lab=vss}
 C {devices/ipin.sym} -80 -420 0 0 {name=p1 lab=inp}
 C {devices/ipin.sym} -80 -390 0 0 {name=p2 lab=inn}
-C {devices/ipin.sym} -80 -360 0 0 {name=p3 lab=vcmp}
 C {devices/opin.sym} 100 -420 0 0 {name=p4 lab=a_p}
 C {devices/opin.sym} 100 -390 0 0 {name=p5 lab=a_n}
 C {devices/opin.sym} 100 -360 0 0 {name=p6 lab=cal_up}
 C {devices/opin.sym} 100 -330 0 0 {name=p7 lab=cal_dn}
-C {devices/ipin.sym} -80 -330 0 0 {name=p8 lab=cal_g}
-C {devices/ipin.sym} -80 -300 0 0 {name=p11 lab=cal_gb}
-C {devices/iopin.sym} 100 -300 0 0 {name=p9 lab=vdd}
-C {devices/iopin.sym} 100 -270 0 0 {name=p10 lab=vss}
+C {devices/opin.sym} 100 -300 0 0 {name=p3 lab=cal_upn}
+C {devices/opin.sym} 100 -270 0 0 {name=p12 lab=cal_dnp}
+C {devices/ipin.sym} -80 -360 0 0 {name=p8 lab=cal_g}
+C {devices/ipin.sym} -80 -330 0 0 {name=p11 lab=cal_gb}
+C {devices/iopin.sym} 100 -240 0 0 {name=p9 lab=vdd}
+C {devices/iopin.sym} 100 -210 0 0 {name=p10 lab=vss}
 C {devices/lab_pin.sym} -80 -100 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -80 100 0 0 {name=l2 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -40 0 0 {name=MP1PA l=2u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -151,37 +123,73 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -40 0 0 {name=MPD1 l=2u w=2.4u ng=1 m=1 mode
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 40 0 0 {name=MND1 l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -40 0 0 {name=MPD2 l=2u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 40 0 0 {name=MND2 l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} -80 300 0 0 {name=l11 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 360 0 0 {name=MCP1 l=2u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} -60 360 0 0 {name=l12 lab=inp}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 360 0 0 {name=MCP2 l=2u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 140 360 0 0 {name=l13 lab=vcmp}
-C {devices/lab_wire.sym} 100 420 0 0 {name=l14 lab=cps}
-C {sg13g2_pr/sg13_lv_pmos.sym} 120 480 0 0 {name=MSWP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 60 480 0 0 {name=l15 lab=cal_g}
-C {devices/lab_pin.sym} 200 480 0 1 {name=l16 lab=vdd}
-C {devices/lab_pin.sym} 260 540 0 1 {name=l17 lab=cal_up}
-C {devices/lab_pin.sym} 260 580 0 1 {name=l19 lab=cal_dn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 120 640 0 0 {name=MSWN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 60 640 0 0 {name=l20 lab=cal_g}
-C {devices/lab_pin.sym} 200 640 0 1 {name=l21 lab=vss}
-C {devices/lab_wire.sym} 100 700 0 0 {name=l22 lab=cns}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 760 0 0 {name=MCN1 l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} -60 760 0 0 {name=l24 lab=inp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 760 0 0 {name=MCN2 l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 140 760 0 0 {name=l25 lab=vcmp}
-C {devices/lab_pin.sym} -80 820 0 0 {name=l26 lab=vss}
-T {half-size dummy switch on cal_gb: takes back
-the charge that each cal_g edge puts on cps,
-which reached in through the calibration devices} 560 400 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 480 0 0 {name=MDSWP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 620 450 0 1 {name=l901 lab=cps}
-C {devices/lab_pin.sym} 620 480 0 1 {name=l902 lab=vdd}
-C {devices/lab_pin.sym} 620 510 0 1 {name=l903 lab=cps}
-C {devices/lab_pin.sym} 580 480 0 0 {name=l904 lab=cal_gb}
-T {half-size dummy switch on cal_gb} 560 600 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 640 0 0 {name=MDSWN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 620 610 0 1 {name=l905 lab=cns}
-C {devices/lab_pin.sym} 620 640 0 1 {name=l906 lab=vss}
-C {devices/lab_pin.sym} 620 670 0 1 {name=l907 lab=cns}
-C {devices/lab_pin.sym} 580 640 0 0 {name=l908 lab=cal_gb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 360 0 0 {name=MCPU l=2u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -20 360 0 0 {name=l31 lab=inp}
+C {devices/lab_pin.sym} 20 330 0 1 {name=l32 lab=vdd}
+C {devices/lab_pin.sym} 20 360 0 1 {name=l33 lab=vdd}
+C {devices/lab_pin.sym} 20 390 0 1 {name=l34 lab=cpu}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 480 0 0 {name=MSWPU l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -20 480 0 0 {name=l35 lab=cal_g}
+C {devices/lab_pin.sym} 20 450 0 1 {name=l36 lab=cpu}
+C {devices/lab_pin.sym} 20 480 0 1 {name=l37 lab=vdd}
+C {devices/lab_pin.sym} 20 510 0 1 {name=l38 lab=cal_up}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 480 0 0 {name=MDSWPU l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 220 480 0 0 {name=l39 lab=cal_gb}
+C {devices/lab_pin.sym} 260 450 0 1 {name=l40 lab=cpu}
+C {devices/lab_pin.sym} 260 480 0 1 {name=l41 lab=vdd}
+C {devices/lab_pin.sym} 260 510 0 1 {name=l42 lab=cpu}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 640 0 0 {name=MSWNU l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -20 640 0 0 {name=l43 lab=cal_gb}
+C {devices/lab_pin.sym} 20 610 0 1 {name=l44 lab=cal_upn}
+C {devices/lab_pin.sym} 20 640 0 1 {name=l45 lab=vss}
+C {devices/lab_pin.sym} 20 670 0 1 {name=l46 lab=cnu}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 640 0 0 {name=MDSWNU l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 220 640 0 0 {name=l47 lab=cal_g}
+C {devices/lab_pin.sym} 260 610 0 1 {name=l48 lab=cnu}
+C {devices/lab_pin.sym} 260 640 0 1 {name=l49 lab=vss}
+C {devices/lab_pin.sym} 260 670 0 1 {name=l50 lab=cnu}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 760 0 0 {name=MCNU1 l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -20 760 0 0 {name=l51 lab=inp}
+C {devices/lab_pin.sym} 20 730 0 1 {name=l52 lab=cnu}
+C {devices/lab_pin.sym} 20 760 0 1 {name=l53 lab=vss}
+C {devices/lab_pin.sym} 20 790 0 1 {name=l54 lab=cnu_mid}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 880 0 0 {name=MCNU2 l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -20 880 0 0 {name=l55 lab=inp}
+C {devices/lab_pin.sym} 20 850 0 1 {name=l56 lab=cnu_mid}
+C {devices/lab_pin.sym} 20 880 0 1 {name=l57 lab=vss}
+C {devices/lab_pin.sym} 20 910 0 1 {name=l58 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 360 0 0 {name=MCPD l=2u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 580 360 0 0 {name=l59 lab=inp}
+C {devices/lab_pin.sym} 620 330 0 1 {name=l60 lab=vdd}
+C {devices/lab_pin.sym} 620 360 0 1 {name=l61 lab=vdd}
+C {devices/lab_pin.sym} 620 390 0 1 {name=l62 lab=cpd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 480 0 0 {name=MSWPD l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 580 480 0 0 {name=l63 lab=cal_gb}
+C {devices/lab_pin.sym} 620 450 0 1 {name=l64 lab=cpd}
+C {devices/lab_pin.sym} 620 480 0 1 {name=l65 lab=vdd}
+C {devices/lab_pin.sym} 620 510 0 1 {name=l66 lab=cal_dnp}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 480 0 0 {name=MDSWPD l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 480 0 0 {name=l67 lab=cal_g}
+C {devices/lab_pin.sym} 860 450 0 1 {name=l68 lab=cpd}
+C {devices/lab_pin.sym} 860 480 0 1 {name=l69 lab=vdd}
+C {devices/lab_pin.sym} 860 510 0 1 {name=l70 lab=cpd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 640 0 0 {name=MSWND l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 580 640 0 0 {name=l71 lab=cal_g}
+C {devices/lab_pin.sym} 620 610 0 1 {name=l72 lab=cal_dn}
+C {devices/lab_pin.sym} 620 640 0 1 {name=l73 lab=vss}
+C {devices/lab_pin.sym} 620 670 0 1 {name=l74 lab=cnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 640 0 0 {name=MDSWND l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 640 0 0 {name=l75 lab=cal_gb}
+C {devices/lab_pin.sym} 860 610 0 1 {name=l76 lab=cnd}
+C {devices/lab_pin.sym} 860 640 0 1 {name=l77 lab=vss}
+C {devices/lab_pin.sym} 860 670 0 1 {name=l78 lab=cnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 760 0 0 {name=MCND1 l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 580 760 0 0 {name=l79 lab=inp}
+C {devices/lab_pin.sym} 620 730 0 1 {name=l80 lab=cnd}
+C {devices/lab_pin.sym} 620 760 0 1 {name=l81 lab=vss}
+C {devices/lab_pin.sym} 620 790 0 1 {name=l82 lab=cnd_mid}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 880 0 0 {name=MCND2 l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 580 880 0 0 {name=l83 lab=inp}
+C {devices/lab_pin.sym} 620 850 0 1 {name=l84 lab=cnd_mid}
+C {devices/lab_pin.sym} 620 880 0 1 {name=l85 lab=vss}
+C {devices/lab_pin.sym} 620 910 0 1 {name=l86 lab=vss}

@@ -8,41 +8,44 @@ V {}
 S {}
 E {}
 L 4 -100 -50 100 -50 {}
-L 4 100 -50 100 70 {}
-L 4 100 70 -100 70 {}
-L 4 -100 70 -100 -50 {}
+L 4 100 -50 100 110 {}
+L 4 100 110 -100 110 {}
+L 4 -100 110 -100 -50 {}
 L 4 -120 -30 -100 -30 {}
 L 4 -120 -10 -100 -10 {}
 L 4 -120 10 -100 10 {}
 L 4 -120 30 -100 30 {}
-L 4 -120 50 -100 50 {}
 L 4 100 -30 120 -30 {}
 L 4 100 -10 120 -10 {}
 L 4 100 10 120 10 {}
 L 4 100 30 120 30 {}
+L 4 100 50 120 50 {}
+L 4 100 70 120 70 {}
 L 4 0 -70 0 -50 {}
-L 4 0 70 0 90 {}
+L 4 0 110 0 130 {}
 B 5 -122.5 -32.5 -117.5 -27.5 {name=inp dir=in}
 B 5 -122.5 -12.5 -117.5 -7.5 {name=inn dir=in}
-B 5 -122.5 7.5 -117.5 12.5 {name=vcmp dir=in}
 B 5 117.5 -32.5 122.5 -27.5 {name=a_p dir=out}
 B 5 117.5 -12.5 122.5 -7.5 {name=a_n dir=out}
 B 5 117.5 7.5 122.5 12.5 {name=cal_up dir=out}
 B 5 117.5 27.5 122.5 32.5 {name=cal_dn dir=out}
-B 5 -122.5 27.5 -117.5 32.5 {name=cal_g dir=in}
-B 5 -122.5 47.5 -117.5 52.5 {name=cal_gb dir=in}
+B 5 117.5 47.5 122.5 52.5 {name=cal_upn dir=out}
+B 5 117.5 67.5 122.5 72.5 {name=cal_dnp dir=out}
+B 5 -122.5 7.5 -117.5 12.5 {name=cal_g dir=in}
+B 5 -122.5 27.5 -117.5 32.5 {name=cal_gb dir=in}
 B 5 -2.5 -72.5 2.5 -67.5 {name=vdd dir=inout}
-B 5 -2.5 87.5 2.5 92.5 {name=vss dir=inout}
+B 5 -2.5 127.5 2.5 132.5 {name=vss dir=inout}
 T {inp} -95 -36 0 0 0.2 0.2 {}
 T {inn} -95 -16 0 0 0.2 0.2 {}
-T {vcmp} -95 4 0 0 0.2 0.2 {}
-T {cal_g} -95 24 0 0 0.2 0.2 {}
-T {cal_gb} -95 44 0 0 0.2 0.2 {}
+T {cal_g} -95 4 0 0 0.2 0.2 {}
+T {cal_gb} -95 24 0 0 0.2 0.2 {}
 T {a_p} 95 -36 0 1 0.2 0.2 {}
 T {a_n} 95 -16 0 1 0.2 0.2 {}
 T {cal_up} 95 4 0 1 0.2 0.2 {}
 T {cal_dn} 95 24 0 1 0.2 0.2 {}
+T {cal_upn} 95 44 0 1 0.2 0.2 {}
+T {cal_dnp} 95 64 0 1 0.2 0.2 {}
 T {vdd} 5 -48 0 0 0.2 0.2 {}
-T {vss} 5 56 0 0 0.2 0.2 {}
+T {vss} 5 96 0 0 0.2 0.2 {}
 T {@name} -100 -70 0 0 0.25 0.25 {}
-T {@symname} -100 75 0 0 0.25 0.25 {}
+T {@symname} -100 115 0 0 0.25 0.25 {}

@@ -6,8 +6,10 @@ S {}
 E {}
 T {MPOUT gate: NAND(x_p, x_nb), low only in (1, 0)} -100 -260 0 0 0.3 0.3 {}
 T {MNOUT gate: NOR(x_p, x_nb), high only in (0, 1)} 440 -260 0 0 0.3 0.3 {}
-T {rppd source degeneration limits
-the slew at ff and costs little at ss} 100 480 0 1 0.3 0.3 {}
+T {rppd source degeneration limits the slew at
+tt and ff and costs little at ss: 2400 squares
+on MPOUT halve its rise slew at tt, which sets
+the step overshoot with the loop delay} 100 480 0 1 0.3 0.3 {}
 T {MPOUT 1/0.5: about 15 nA at ss_0c_350mv, 340 V/s
 into 44 pF; wider put the step overshoot near 20 %} 260 360 0 0 0.3 0.3 {}
 T {wire load
@@ -114,7 +116,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 700 80 0 0 {name=MNN2 l=2u w=0.15u ng=1 m=1 model
 C {devices/lab_pin.sym} 640 80 0 0 {name=l17 lab=x_nb}
 C {devices/capa.sym} 800 50 0 0 {name=CW_NGT m=1 value=1f}
 C {devices/lab_pin.sym} 220 290 0 0 {name=l18 lab=vdd}
-C {sg13g2_pr/rppd.sym} 220 340 0 0 {name=RSP w=0.5u l=400u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 220 340 0 0 {name=RSP w=0.5u l=1200u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_wire.sym} 300 390 0 0 {name=l19 lab=sp}
 C {devices/capa.sym} 360 420 0 0 {name=CW_SP m=1 value=1f}
 C {devices/lab_pin.sym} 360 450 0 1 {name=l20 lab=vss}
@@ -128,5 +130,5 @@ C {devices/lab_pin.sym} 260 600 0 1 {name=l25 lab=vss}
 C {devices/lab_wire.sym} 300 650 0 0 {name=l26 lab=sn}
 C {devices/capa.sym} 360 680 0 0 {name=CW_SN m=1 value=1f}
 C {devices/lab_pin.sym} 360 710 0 1 {name=l27 lab=vss}
-C {sg13g2_pr/rppd.sym} 220 700 0 0 {name=RSN w=0.5u l=400u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 220 700 0 0 {name=RSN w=0.5u l=600u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 220 750 0 0 {name=l28 lab=vss}

@@ -1,0 +1,1 @@
+include = ["limits_base.toml", "limits_gone.toml"]

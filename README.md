@@ -145,10 +145,31 @@ make check
 ```
 
 `make sim` builds the leaf netlists from xschem/ into build/xschem/, the Icarus module for
-ngspice's d_cosim into build/cosim/ and the core's layout into build/layout/, installs the
-Python packages, runs the follower at typical (the thd bench at 40 mV, with the core
-extracted) and writes build/sim/follower_tt.png. It takes about 15 minutes, and works on a
-fresh clone with a Python that lacks the packages. `make check` runs the tests (`make test`
+ngspice's d_cosim into build/cosim/ and the core's layout into build/layout/, and installs the
+Python packages. It then runs the thd bench once at tt_27c_400mv with 40 mV (`signoff sim`
+into build/sim/signoff/) and writes build/sim/follower_tt.png, with the THD and gain of the
+last period in a box on the plot. `make sim SIM_RUN=folder` puts the run in another folder.
+The run takes about 15 to 20 minutes on one core, and works on a fresh clone with a Python
+that lacks the packages.
+
+While the run goes on, a line each minute gives the elapsed time and the stage of ngspice's
+run.log (netlists and extraction, operating point, transient). The log holds no simulated
+time, because signoff's .spiceinit sets norefvalue and ngspice cannot clear it again. The
+transient stops at 10.6 ms.
+
+At the end we print our own summary from spec/values.csv:
+
+- follow_typical and thd_typical, each with its figure, limit and corner;
+- the netlist of every cell as it ran, read from the run's cells.spice (gavota_core extracted
+  by Magic, the six other leaves from their schematics).
+
+signoff's own printout, just above the summary, also lists follow_corners, thd_corners and
+thd_60mv. Those lines repeat the figures of this one run at typical and 40 mV, so they tell
+nothing of the other corners or of 60 mV. signoff calls every row met on the schematic
+because six leaves are schematics, although the core is extracted. `make sim` fails if a
+row misses its limit, or if post.log lacks thd_pct or gain.
+
+`make check` runs the tests (`make test`
 alone runs only pytest) and `signoff run` on every configuration in signoff/, side by side,
 each into build/signoff-logs/, then prints the logs and signoff/pending. It is the test
 command of this project and the body of .ci/run. Both install requirements.txt once into the
