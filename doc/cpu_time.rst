@@ -141,5 +141,21 @@ What was shortened:
 
 What was measured and not taken:
 
+- The fast corner's solver settings, on the offset bench at ff with the previous circuit,
+  one hand run of its deck each with ngspice's rusage (CPU time moved by up to 70 % with the
+  machine's load, so Newton iterations are compared). The unchanged deck took 305,779 time
+  points and 1.035 million iterations, 86 % of the analysis in device evaluation of about
+  90 PSP transistors; 72 % of the accepted steps sit at the 10 ns cap. x_p, x_n and the pump
+  gates toggle at 0.845 MHz with or without the clock, and each stream edge pulls the step
+  down to 0.3 ps for about 40 points (about 10 % of the points). A 20 ns cap saved 6 % of
+  the iterations and moved the ripple by 0.11 mV; 15 ns saved 7 % and moved the step
+  overshoot at ff from 8.81 to 3.35 % (the rising edge depends on where the relay cycle is
+  when the step arrives); gear cost 19 % more; reltol 2e-3 saved 15 % and moved the driver
+  power by 4.4 %; abstol 1e-11 saved 4 % with every figure in place; slower clock edges
+  and 1 ns bridge delays saved nothing. None reaches 150 core-minutes, which needs fewer
+  iterations per point or a quieter relay loop at ff.
+- A shorter hold after reset at ff (0.8 in place of 1.2 ms) gave offset_stopped_mv within
+  0.011 mV on that run and would cut about 17 % off the ff offset run and its cm_taps rerun.
+  It was not taken, because it was not run on the present circuit.
 - A step cap of 20 ns at ff in place of 10 ns (offset bench): 13.3 minutes under load
   against 6.7, with the same figures, so the cap is not what the fast corner pays for.

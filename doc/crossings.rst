@@ -7,6 +7,11 @@ about 150 times (doc/corners.rst). The crossings below take the corners apart: e
 transistor corner at the other end of the supply, nMOS and pMOS skewed against each other,
 and the passives at both ends with typical transistors. CI does not run them.
 
+Every figure below was taken on the buffer before the calibration halves were gated from
+inp alone (doc/failures.rst, "Trim offset moved with the input level"). The crossings were
+not run again on the present circuit, so they say nothing yet of its step overshoot or gain
+there.
+
 The corners are in signoff/crossings/gavota_crossings.toml. It includes
 signoff/gavota.toml, so the benches, rows and limits are the same as in CI, and its folder
 keeps it out of the configurations that ``make signoff`` runs. vddh and the passives

@@ -429,3 +429,17 @@ to 1200. It drops about 2 mV at ss, where the output current is 15 nA, so the sl
 slews hardly move, and it halves the rise slew at tt. On the built circuit with the core
 extracted the step bench gave 9.9 % rising and 4.0 % falling at tt and 18.2 % falling at ss
 (signoff sim).
+
+A stronger pull-up mirror lagged at the slow corner
+---------------------------------------------------
+
+The trimsweep bench at tt gave span_low 15.04 mV against the 15 mV row, because the code-8
+offset sits at +2.8 mV. Five mirror fingers of 0.34/6 in place of 0.3/6 (2.83 against 1.25)
+widened span_low to 15.19 mV and raised trim_step to 2.88 mV, but in the .ci/run of that
+commit, stopped once its step bench had finished at ss, the step overshoot at ss was 28.3 %
+on the falling edge against 18.2 % before. With the halves no longer of equal weight, the
+code-8 trim current follows the input again, and at ss it lags by the averager's
+milliseconds after each step.
+
+Fix: the mirror went back to 0.3/6, and the spans keep their small margin (doc/corners.rst).
+Wider spans need both mirrors scaled together, and the largest step grows with them.

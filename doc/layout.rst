@@ -8,7 +8,7 @@ sg13_lv_pmos and sg13_lv_nmos generator cells and draws the wiring, ties and por
 itself. ``make layout`` writes build/layout/gavota_core.gds, and ``make layout-png`` draws
 doc/gavota_core_layout.png from it.
 
-The cell is 55.9 um by 20.9 um (1168.3 um2) and contains the 20 devices of
+The cell is 61.6 um by 20.9 um (1287.4 um2) and contains the 26 devices of
 xschem/gavota_core.sch.
 
 .. image:: gavota_core_layout.png
@@ -34,10 +34,14 @@ below it.
   The pMOS dummies are tied to the n-tap (vdd), and the nMOS dummies to the metal1 spine
   that carries vss down to the p-tap at the strips' west end. LVS drops them as shorted
   dummies.
-- CALINV continues the pMOS row to the right (XMCP1 on inp, XMCP2 on vcmp), followed by
-  the gating switch XMSWP and its dummy switch XMDSWP on cps. Its nMOS halves XMCN1 and
-  XMCN2 are two more strips to the right of the pair, with XMSWN and XMDSWN below them on
-  cns.
+- CALINV continues the pMOS row to the right with its two half-unit pMOS on inp, XMCPU
+  (pull-up half, into cal_up) and XMCPD (pull-down half, into cal_dnp), followed by the
+  two pMOS switch groups, each a gating switch with its half-size dummy on the opposite
+  phase. Its four nMOS strips lie to the right of the pair, stacked XMCNU1, XMCNU2,
+  XMCND2, XMCND1. Each series pair is joined at its west ends, all four gates share one
+  inp riser, and vss leaves the two inner strips on a metal1 spine to the p-tap. cnu and
+  cnd run east on metal2 to the nMOS switch groups, which stand in a column east of the
+  strips.
 - One n-tap row under the pMOS devices is the well tie (vdd), and one p-tap row along the
   bottom edge is the only substrate tie (vss).
 
@@ -48,10 +52,9 @@ so each is carried out sideways on metal1 before it is lifted to metal2.
 The wiring keeps the two decision nodes light and apart, because the step overshoot
 follows their capacitance (doc/failures.rst). The a_n bus (y = -2.3 um) and the a_p bus
 (y = -3.6 um) overlap over 1.2 um only, and their metal3 drops to the strips are 2 um
-apart. The inp bus lies 1.4 um or more, centre to centre, from the inn, vcmp and switch
-gate buses. inp
-lands on the calibration nMOS XMCN1 at the west end of its strip, so the inp bus ends at
-XMCP1 and stays clear of the cal_g and cal_gb risers, and vcmp lands at the east end.
+apart. The inp bus lies 1.4 um or more, centre to centre, from the inn and switch
+gate buses. Every cal_g and cal_gb riser runs in metal3 straight up to its bus, none closer
+than 3 um to the inp bus or its risers.
 
 Every port is labelled on metal in the top cell.
 
@@ -63,22 +66,22 @@ Every port is labelled on metal in the top cell.
      - Connects
    * - inp, inn
      - Metal2
-     - gates of INV1P and INV1N, inp also to XMCP1 and XMCN1
-   * - vcmp
-     - Metal2
-     - gates of XMCP2 and XMCN2
+     - gates of INV1P and INV1N, inp also to the six calibration devices
    * - a_p, a_n
      - Metal2
      - drains of INV1P and INV1N
    * - cal_up, cal_dn
      - Metal2
-     - drains of XMSWP and XMSWN
+     - drains of the switches XMSWPU and XMSWND
+   * - cal_upn, cal_dnp
+     - Metal2
+     - drains of the switches XMSWNU and XMSWPD
    * - cal_g
      - Metal2
-     - gates of the switches XMSWP and XMSWN
+     - gates of XMSWPU and XMSWND, and of the dummies XMDSWNU and XMDSWPD
    * - cal_gb
      - Metal2
-     - gates of the dummy switches XMDSWP and XMDSWN
+     - gates of XMSWNU and XMSWPD, and of the dummies XMDSWPU and XMDSWND
    * - vdd
      - Metal1
      - n-tap row

@@ -17,10 +17,10 @@ T {the same drains on a_n, held off,
 so that both branches see one load} 1580 -360 0 0 0.3 0.3 {}
 T {nMOS diode, two 0.3/6 fingers: long, so
 that the diode stays saturated at a few nA} -140 330 0 0 0.3 0.3 {}
-T {five 0.34/6 fingers sink 2.83 times the average
-from a_p: 2.5 against 1.25 would match the halves'
-weights, and the 13 % more widens span_low,
-while the larger steps sit at the code-15 end} 1380 330 0 0 0.3 0.3 {}
+T {five-finger mirror sinks 2.5 times the average
+from a_p; 2.5 against 1.25 matches the halves'
+weights, so the trim is zero at code 8; 13 % more
+widened span_low but lagged at ss after a step} 1380 330 0 0 0.3 0.3 {}
 T {small pMOS mirror, gain 0.5: brings the
 pull-up half's nMOS current into cal_up at
 half weight, so the half follows P + 0.5 N} -140 560 0 0 0.3 0.3 {}
@@ -93,52 +93,52 @@ C {devices/lab_pin.sym} 1020 270 0 0 {name=l70 lab=gn}
 C {sg13g2_pr/cap_cmim.sym} 1200 240 0 0 {name=CN2 model=cap_cmim w=22.4u l=22.4u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 210 0 0 {name=l71 lab=gn}
 C {devices/lab_pin.sym} 1200 270 0 0 {name=l72 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 240 0 0 {name=MN1 l=6u w=0.34u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 240 0 0 {name=MN1 l=6u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1420 210 0 1 {name=l73 lab=a_p}
 C {devices/lab_pin.sym} 1420 240 0 1 {name=l74 lab=vss}
 C {devices/lab_pin.sym} 1420 270 0 1 {name=l75 lab=vss}
 C {devices/lab_pin.sym} 1380 240 0 0 {name=l76 lab=gn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 240 0 0 {name=MN2 l=6u w=0.34u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 240 0 0 {name=MN2 l=6u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 210 0 1 {name=l77 lab=a_p}
 C {devices/lab_pin.sym} 1620 240 0 1 {name=l78 lab=vss}
 C {devices/lab_pin.sym} 1620 270 0 1 {name=l79 lab=vss}
 C {devices/lab_pin.sym} 1580 240 0 0 {name=l80 lab=gn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 240 0 0 {name=MN3 l=6u w=0.34u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 240 0 0 {name=MN3 l=6u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 210 0 1 {name=l81 lab=a_p}
 C {devices/lab_pin.sym} 1820 240 0 1 {name=l82 lab=vss}
 C {devices/lab_pin.sym} 1820 270 0 1 {name=l83 lab=vss}
 C {devices/lab_pin.sym} 1780 240 0 0 {name=l84 lab=gn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 240 0 0 {name=MN4 l=6u w=0.34u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 240 0 0 {name=MN4 l=6u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 210 0 1 {name=l85 lab=a_p}
 C {devices/lab_pin.sym} 2020 240 0 1 {name=l86 lab=vss}
 C {devices/lab_pin.sym} 2020 270 0 1 {name=l87 lab=vss}
 C {devices/lab_pin.sym} 1980 240 0 0 {name=l88 lab=gn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 240 0 0 {name=MN5 l=6u w=0.34u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 240 0 0 {name=MN5 l=6u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2220 210 0 1 {name=l89 lab=a_p}
 C {devices/lab_pin.sym} 2220 240 0 1 {name=l90 lab=vss}
 C {devices/lab_pin.sym} 2220 270 0 1 {name=l91 lab=vss}
 C {devices/lab_pin.sym} 2180 240 0 0 {name=l92 lab=gn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 240 0 0 {name=MNA1 l=6u w=0.34u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 240 0 0 {name=MNA1 l=6u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2420 210 0 1 {name=l93 lab=a_n}
 C {devices/lab_pin.sym} 2420 240 0 1 {name=l94 lab=vss}
 C {devices/lab_pin.sym} 2420 270 0 1 {name=l95 lab=vss}
 C {devices/lab_pin.sym} 2380 240 0 0 {name=l96 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 240 0 0 {name=MNA2 l=6u w=0.34u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 240 0 0 {name=MNA2 l=6u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2620 210 0 1 {name=l97 lab=a_n}
 C {devices/lab_pin.sym} 2620 240 0 1 {name=l98 lab=vss}
 C {devices/lab_pin.sym} 2620 270 0 1 {name=l99 lab=vss}
 C {devices/lab_pin.sym} 2580 240 0 0 {name=l100 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 240 0 0 {name=MNA3 l=6u w=0.34u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 240 0 0 {name=MNA3 l=6u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2820 210 0 1 {name=l101 lab=a_n}
 C {devices/lab_pin.sym} 2820 240 0 1 {name=l102 lab=vss}
 C {devices/lab_pin.sym} 2820 270 0 1 {name=l103 lab=vss}
 C {devices/lab_pin.sym} 2780 240 0 0 {name=l104 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 240 0 0 {name=MNA4 l=6u w=0.34u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 240 0 0 {name=MNA4 l=6u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3020 210 0 1 {name=l105 lab=a_n}
 C {devices/lab_pin.sym} 3020 240 0 1 {name=l106 lab=vss}
 C {devices/lab_pin.sym} 3020 270 0 1 {name=l107 lab=vss}
 C {devices/lab_pin.sym} 2980 240 0 0 {name=l108 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 240 0 0 {name=MNA5 l=6u w=0.34u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 240 0 0 {name=MNA5 l=6u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3220 210 0 1 {name=l109 lab=a_n}
 C {devices/lab_pin.sym} 3220 240 0 1 {name=l110 lab=vss}
 C {devices/lab_pin.sym} 3220 270 0 1 {name=l111 lab=vss}

@@ -13,13 +13,15 @@ gives every figure with its condition, corners and origin.
 ## Block diagram
 
 ```
- in --10k--+--> INV1P ----------------+-- a_p --> dm_chain --> x_p, x_pb --+--> output_stage --> out --> 40 pF
-           |                          |                                  |      MPout/MNout
-           +--> CALINV pull-up half --+-> cal_filter (diode, rppd-cmim   +--> cm_extractor --> vcmp
- vcmp -----+--> CALINV pull-down half-+   pole, mirrors into a_p)        |      MPcmp/MNcmp, C_CMP
-           +--> SUMP -----------------+                                  |
- out ----------> INV1N ----------------+-- a_n --> dm_chain --> x_n, x_nb --+
- vcmp ---------> SUMN -----------------+   (matching drains from cal_filter)
+ in --10k--+--> INV1P ------------------+-- a_p --> dm_chain --> x_p, x_pb --+--> output_stage --> out --> 40 pF
+           |                            |                                  |      MPout/MNout
+           +--> CALINV pull-up half ----+-> cal_filter (small mirrors,      +--> cm_extractor --> vcmp
+           |    (P + 0.5 N, cal_g low)  |   diode, rppd-cmim pole,         |      MPcmp/MNcmp, C_CMP
+           +--> CALINV pull-down half --+   mirrors into a_p)              |
+                (2 P + N, cal_g high)   |                                  |
+ vcmp ---------> SUMP ------------------+                                  |
+ out ----------> INV1N ------------------+-- a_n --> dm_chain --> x_n, x_nb --+
+ vcmp ---------> SUMN -------------------+   (matching drains from cal_filter)
 
  code[3:0], clk, rst_n --> ddpm_mod (vddh) --> stream --> cal_driver (vddh) --> cal_g, cal_gb --> CALINV switches
 ```
@@ -27,14 +29,21 @@ gives every figure with its condition, corners and origin.
 Each summing inverter shares its output node with the first inverter of its branch, so a_p
 trips where (V_in + V_CMP)/2 equals the inverter trip point. When (x_p, x_n) is (1, 0) MPout
 charges the load and in (0, 1) MNout discharges it. In (1, 1) and (0, 0) the output holds and
-the pumps move vcmp. Code n holds cal_g high for n of the 16 slots of T0 = 32 us. The
-calibration inverter's halves feed diode-connected transistors whose gate capacitors
-average the stream. An rppd and cap_cmim pole of about 5.5 us follows each diode, because
-at the fast corner the diode alone averages over only a few us, and mirrors of 3/5 and 3/4
-drain the averaged trim current into a_p. a_n carries the same drains, held off. Half-size
-dummy switches on cal_gb take back part of the charge that each cal_g edge puts on the
-calibration devices. doc/corners.rst gives the current by leaf, the loop speed and the
-averaging time at each corner, and doc/failures.rst the reasons for the sizes.
+the pumps move vcmp. Code n holds cal_g high for n of the 16 slots of T0 = 32 us.
+
+Every calibration device is gated from inp, and each half has a pMOS and an nMOS component,
+so that its current follows the unit inverter's pull-up and pull-down currents (P and N)
+rather than a fixed level. The pull-up half (cal_g low) feeds P + 0.5 N into the nMOS
+averager, the nMOS component through a small pMOS mirror. The pull-down half (cal_g high)
+takes 2 P + N from the pMOS averager, the pMOS component through a small nMOS mirror. Both
+halves therefore have one shape, and the main mirrors weight them so that the trim current
+at code 8 is nearly zero at every input level and corner. Each averager is a diode with a
+cap_cmim, followed by an rppd and cap_cmim pole of about 5.5 us for the fast corner. a_n
+carries the same mirror drains, held off. Half-size dummy switches on the opposite phase
+take back part of the charge of each switch edge. The rppd degeneration of MPout and MNout
+halves the output's rise slew at tt and hardly moves it at ss, which holds the step
+overshoot. doc/failures.rst gives the reasons for the sizes and the variants that did not
+work, and doc/corners.rst the current by leaf at each corner.
 
 ## Results
 
