@@ -18,11 +18,9 @@ do.
 Power by leaf
 -------------
 
-Mean power from vdd in nW, from the .ci/run of commit "Record the review rows CC1 to CC6 and
-RM1 to RM5, thd_extracted on the layout, and make sim from a fresh clone; drop the
-output_power pending row" (offset bench, power_<leaf>_nw). cal_driver runs from vddh and is
-printed apart (driver_power_nw). The offset bench fails unless the leaves add up to the vdd
-source within 1 %.
+Mean power from vdd in nW, from the .ci/run of commit bd00584 (offset bench,
+power_<leaf>_nw). cal_driver runs from vddh and is printed apart (driver_power_nw). The
+offset bench fails unless the leaves add up to the vdd source within 1 %.
 
 .. list-table::
    :header-rows: 1
@@ -32,45 +30,52 @@ source within 1 %.
      - tt_27c_400mv
      - ff_70c_450mv
    * - gavota_core
-     - 0.161
-     - 4.13
-     - 97.2
+     - 0.060
+     - 2.90
+     - 87.7
    * - cal_filter
-     - 0.166
-     - 3.03
-     - 28.1
+     - 0.180
+     - 3.95
+     - 33.1
    * - sum_network
-     - 0.326
-     - 8.64
-     - 34.6
+     - 0.342
+     - 9.61
+     - 46.0
    * - dm_chain
-     - 0.086
-     - 2.82
-     - 86.3
+     - 0.071
+     - 2.89
+     - 81.7
    * - cm_extractor
-     - 0.741
+     - 0.731
      - 9.92
-     - 36.7
+     - 36.8
    * - output_stage
-     - 0.024
-     - 0.181
-     - 10.8
+     - 0.010
+     - 0.169
+     - 10.5
    * - OTA power
-     - 1.50
-     - 28.7
-     - 293.7
+     - 1.40
+     - 29.4
+     - 295.8
    * - cal_driver, from vddh
-     - 8.77
-     - 28.5
-     - 110.7
+     - 12.3
+     - 31.7
+     - 114.6
 
-The output stage takes 0.18 nW at tt, within the 3 nW of the plan's budget for the idle
+Against the buffer before its calibration halves were gated from inp alone (28.7 nW at tt),
+gavota_core fell by 1.2 nW with the half-unit calibration devices, cal_filter rose by 0.9 nW
+with its small mirrors, and sum_network rose by 1.0 nW while the code-8 offset moved from
+-2.3 to +2.9 mV. A higher output puts vcmp lower, which we take to be the cause, but no run
+separated the two. cal_driver drives twice as many switch gates and rose
+from 28.5 to 31.7 nW at tt.
+
+The output stage takes 0.17 nW at tt, within the 3 nW of the plan's budget for the idle
 limit cycle (RV4 in doc/design_review.rst). At tt the summing network and cm_extractor take
 65 % of the power. The summing pair conducts more than the unit current because the unit
 trips 25 mV below vdd/2 (see doc/failures.rst), and cm_extractor's gates cross through
 their switching region at every edge of x_p and x_n, about 460 edges per ms.
 
-The meters moved the code-8 offset at ss from +0.63 mV to -1.84 mV (and the offset with the
+On the buffer before the trim change, the meters moved the code-8 offset at ss from +0.63 mV to -1.84 mV (and the offset with the
 clock stopped from 9.4 to 8.1 mV); tt and ff moved by less than 0.03 mV. At ss the plain
 deck's operating point converges by gmin stepping, and the metered deck's fails and
 ngspice falls back to its transient operating point (checked with both decks cut to 2 us,
@@ -156,7 +161,8 @@ core-minutes per simulated ms, doc/cpu_time.rst).
 Trim averaging
 --------------
 
-The diode node of the pull-up half (cal_up) was timed after reset, when cal_g goes low and
+The table below was taken on the buffer before the trim change. The diode node of the
+pull-up half (cal_up) was timed after reset, when cal_g goes low and
 the half's current doubles from its code-8 average. The time to 1/e of the step is the
 diode pole at the full half current. At code 8 the pole is about twice as slow, and the
 fixed pole of the filter (7.4 MOhm and 0.75 pF, about 5.5 us) follows it on the way to the
@@ -182,6 +188,11 @@ mirror gates.
      - 0.15
      - 0.84
 
+On the present circuit the model_params bench times the averaged current into a_p after
+cal_g switches from low to high, with a_p held at vdd/2. The .ci/run of commit bd00584 gave
+1856 us at ss, 85.9 us at tt and 15.8 us at ff, and the offset bench gave an output ripple
+at code 8 of 0.03, 0.23 and 0.82 mV pp.
+
 The ratio of the diode poles between ss and ff is about 190, which is why the fixed pole is
 needed at ff and the diode capacitor cannot simply be made larger (doc/failures.rst).
 
@@ -190,10 +201,8 @@ Follower gain of the static states
 
 The gain bench holds cal_g low (code 0) and high (code 16), takes the input at vdd/2 and
 20 mV either side, and interpolates the outputs at codes 0, 8 and 15. Each point is a
-0.6 ms transient from its operating point. Figures from `make gain-corners` on the
-schematic. At ff the operating point at vdd/2 with cal_g high failed, so signoff voided
-that run; the ff gains below come from the four outer points of the same run, which
-finished, and the ff offset at cal_g high is not given.
+0.6 ms transient from its operating point. It runs in CI at every corner, with the rows
+gain_code0 and gain_code15. Figures from the .ci/run of commit bd00584, core extracted.
 
 .. list-table::
    :header-rows: 1
@@ -203,27 +212,81 @@ finished, and the ff offset at cal_g high is not given.
      - tt_27c_400mv
      - ff_70c_450mv
    * - gain at code 0
-     - 1.014
-     - 1.147
-     - 1.36
-   * - gain at code 8
-     - 0.998
-     - 0.973
-     - 1.14
+     - 0.920
+     - 0.986
+     - 0.977
+   * - gain at code 8, interpolated
+     - 0.992
+     - 0.944
+     - 0.972
    * - gain at code 15
-     - 0.983
-     - 0.821
-     - 0.947
-   * - offset with cal_g low (mV)
-     - 12.2
-     - 18.0
-     - 20.5
-   * - offset with cal_g high (mV)
-     - -12.8
-     - -20.7
-     - not given
+     - 1.055
+     - 0.907
+     - 0.967
+   * - follower gain at code 8, stream running (thd bench)
+     - 1.032
+     - 0.979
+     - 0.993
 
-With the stream running at code 8 the thd bench gives gains of 0.991, 0.974 and 0.964 at
-ss, tt and ff (CI run of doc/cpu_time.rst), so the static interpolation at code 8 does not
-predict the running gain at ff. The gain at the end codes is still outside 0.95 to 1.05 at
-tt and ff, which signoff/pending lists as calinv_gain.
+With both calibration halves of one shape, the trim current at code 8 is nearly zero at
+every input, so the running gain at code 8 is set by the loop, not by the trim. The
+interpolated gain at code 8 is not the running one, we take it because the offset is not linear in
+the trim current over 35 mV, and the trim bench's gain_at_code, which interpolates in the
+same way, reads low for the same reason. The end codes keep errors of up to 9 % (doc/failures.rst),
+listed in signoff/pending.
+
+Margins
+-------
+
+The margin of each row is the distance of its worst corner from the limit, as a share of
+the limit (for the gain rows, of the 0.05 half band), in the .ci/run of commit bd00584.
+Rows under 20 %:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Worst figure
+     - Limit
+     - Margin
+     - Attempts
+   * - trim_span_low
+     - 15.04 mV (tt)
+     - 15 mV or more
+     - 0.3 %
+     - 13 % stronger pull-up mirror: 15.19 mV, but 28.3 % step overshoot at ss
+       (doc/failures.rst)
+   * - power
+     - 29.44 nW (tt)
+     - 30 nW
+     - 1.9 %
+     - none in this work; the trim change added 0.7 nW
+   * - trim_span_high
+     - 15.58 mV (tt)
+     - 15 mV or more
+     - 3.8 %
+     - as trim_span_low
+   * - offset_trimmed
+     - 19 of 20 seeds
+     - 18 of 20
+     - 5.6 %
+     - none in this work
+   * - step_overshoot
+     - 18.2 % (ss, falling edge)
+     - 20 %
+     - 9 %
+     - rppd degeneration of MPout and MNout (doc/failures.rst)
+   * - trim_step
+     - 2.72 mV (tt)
+     - 3 mV
+     - 9 %
+     - as trim_span_low
+   * - output_rise_slew
+     - 287 V/s (ss)
+     - 251 V/s
+     - 14 %
+     - the degeneration took it from 351 V/s
+
+The aims of 18 mV for both spans and 2.4 mV for the largest step cannot hold together: code
+15 lies seven steps from code 8, and 18 mV over seven steps is a mean step of 2.57 mV. The
+power aim of 24 nW at tt was not attempted; sum_network and cm_extractor take 66 % of it.

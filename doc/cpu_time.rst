@@ -4,14 +4,11 @@ CPU time of the benches
 Every bench is one ngspice run on one core, with the time step capped at 50 ns, and at
 10 ns at ff_70c_450mv (doc/failures.rst). The buffer's rows run with gavota_core extracted
 from its layout and the other six leaves from their schematics. The table gives the
-minutes of each run in the .ci/run on a clean clone of commit 5b19458 ("Add the real-number
-model with its parameter bench, the modulator's testbenches and OpenROAD flow, and the
-weak_output and ddpm_bits faults; run thd and bandwidth at the crossings"), on an 8-core
-machine with an empty HOME, measured from the start of each run (its first command file) to
-its last file. make check starts both configurations side by side, so for most of the run
-nine or more runs shared the eight cores, and for its last 20 minutes the model's THD and
-seed records (Icarus, one process) ran beside it. The runs read longer than their CPU time,
-by about a fifth to a quarter against the .ci/run of commit f165f48 for the same decks.
+minutes of each run in the .ci/run on a clean clone of commit bd00584, on an 8-core machine
+with an empty HOME, measured from the first to the last file of each run's folder. make
+check starts both configurations side by side, so for most of the run nine or more runs
+shared the eight cores, and the model's seed record (Icarus, one process) ran beside its
+last ten minutes. The runs read longer than their CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -22,52 +19,57 @@ by about a fifth to a quarter against the .ci/run of commit f165f48 for the same
      - ff_70c_450mv
      - Simulated time
    * - thd (40 mV)
-     - 23.5
-     - 23.1
-     - 50.0
+     - 18.3
+     - 16.9
+     - 37.1
      - 10.6 ms (15 ms at ss)
    * - offset, with the leaf meters
-     - 4.1
-     - 9.2
-     - 11.0
+     - 9.8
+     - 13.5
+     - 14.8
      - 2.3 ms (6.7 ms at ss)
    * - step, both edges
-     - 11.1
-     - 13.4
-     - 26.0
+     - 22.0
+     - 24.2
+     - 33.5
      - 5.8 ms (10.2 ms at ss)
    * - bandwidth
-     - 10.5
-     - 13.7
-     - 20.2
+     - 14.8
+     - 16.5
+     - 25.0
      - 4.35 ms (8.75 ms at ss)
    * - startup
-     - 3.7
-     - 2.6
-     - 8.0
+     - 19.9
+     - 20.0
+     - 25.9
      - 2 ms once started, else 5.5 ms
+   * - gain (six static points)
+     - 5.2
+     - 4.4
+     - 6.2
+     - six runs of 0.6 ms
    * - thd (60 mV, stretch row)
-     - 20.4
+     - 37.9
      - not run
      - not run
      - 10.6 ms
    * - trimsweep
-     - 14.2
+     - 27.1
      - not run
      - not run
      - 9.5 ms
    * - trim, 20 seeds
-     - 41.2 in all, 1.8 to 2.3 each
+     - 31.6 in all, 1.4 to 1.7 each
      - not run
      - not run
      - six static runs of 0.1 ms and 0.66 ms with the stream
    * - model_params
-     - 4.6
-     - 5.9
-     - 4.6
+     - 3.7
+     - 3.2
+     - 3.8
      - DC sweeps and short block transients
    * - model (block runs, model, transistor follower)
-     - 25.2
+     - 19.5
      - not run
      - not run
      - 10.6 ms for the follower
@@ -75,50 +77,49 @@ by about a fifth to a quarter against the .ci/run of commit f165f48 for the same
      - under 0.1
      - no corner
      - no corner
-     -
+     - 
    * - flow (OpenROAD, OpenSTA, Icarus)
-     - 1.0
+     - 0.7
      - no corner
      - no corner
-     -
-   * - cm_taps fault (offset_code8)
-     - 1.9
-     - 8.7
-     - 6.1
+     - 
+   * - cm_taps fault (offset_code8), three corners
+     - 8.6 in all
+     - 
+     - 
      - 2.3 ms (6.7 ms at ss)
-   * - weak_output fault (output_fall_slew)
-     - 4.9
-     - 6.3
-     - 5.2
+   * - weak_output fault (output_fall_slew), three corners
+     - 9.8 in all
+     - 
+     - 
      - as model_params
    * - ddpm_bits fault (modulator_bench)
      - under 0.1
      - no corner
      - no corner
-     -
+     - 
    * - gavota_core: thd_extracted
-     - 23.6
+     - 18.1
      - not run
      - not run
      - 10.6 ms
 
-The gain bench is not in the table, because no row reads it and signoff leaves it out. The
-DRC, LVS and extraction of gavota_core and its core_dummy fault take well under a minute.
+The DRC, LVS and extraction of gavota_core and its core_dummy fault take well under a
+minute.
 
-The whole .ci/run took 3803 s (63.4 minutes) of wall time. GNU time over ``bash .ci/run``
-gave 22,480 s of user time and 369 s of system time, about 381 core-minutes. The spec runs
-of signoff/gavota.toml took 3119 s and its three faults 606 s after them. signoff/gavota_core.toml
-ran beside them and ended after 24 minutes, SIGNOFF PASS. The run meets the 90-minute limit
-on 8 cores, but it misses the 30-minute aim and the 180 core-minutes that a 2-core machine
-allows, which signoff/pending lists as ci_time. The wall time is set by the thd run at ff
-(50 minutes here) and the fault reruns after it. The model, its parameter bench, the
-modulator, the flow and the two new faults added about 58 minutes of runs to the table. The
-fast corner costs about 4 core-minutes per simulated ms, because its relay loop runs at about
-0.8 MHz (doc/corners.rst).
+The whole .ci/run took 2958 s (49.3 minutes) of wall time. GNU time over ``bash .ci/run``
+gave 17,329 s of user time and 343 s of system time, about 295 core-minutes.
+signoff/gavota_core.toml ended after 17 minutes, SIGNOFF PASS, and signoff/gavota.toml after
+48 minutes, SIGNOFF OPEN on the two gain rows of signoff/pending, with its three faults
+caught in 587 s. This meets the 120-minute limit of a CI run on 8 cores, but it misses the
+150 core-minutes that a 2-core machine needs and the 30-minute aim, which signoff/pending
+lists as ci_time. The gain bench added about 16 run-minutes. The fast corner costs the
+most: its relay loop toggles at about 0.85 MHz, and device evaluation takes 86 % of each ff
+analysis (see below).
 
-The .ci/run of commit f165f48, before the model, took 2978 s of wall time and 277
-core-minutes (16,360 s of user time and 273 s of system time), with the same decks for the
-transistor rows.
+The .ci/run of commit 992cfdf, before the trim change and without the gain bench, took
+2485 s of wall time and 244 core-minutes (14,371 s of user time and 282 s of system time),
+as recorded with its review.
 
 What was shortened:
 

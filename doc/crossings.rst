@@ -140,7 +140,7 @@ bench with the stream running), so its figures are recorded only.
      - -20.74
 
 The gain still moves with the code at every crossing, as at the specification's corners
-(calinv_gain in signoff/pending). At ff_70c_350mv the static gain at code 8 is 1.072,
+(then listed as calinv_gain in signoff/pending). At ff_70c_350mv the static gain at code 8 is 1.072,
 outside 0.95 to 1.05, but the thd bench was not run there, so the follower rows were not
 judged.
 
@@ -399,7 +399,7 @@ are follow_corners (gain 0.95 to 1.05) and thd_corners (5 %).
 
 THD stays under 1.6 % at every crossing. The follower gain at ff_70c_350mv is 0.939, below
 the 0.95 of follow_corners. We have not examined the cause. The gain moves with the code at
-every corner (calinv_gain in signoff/pending), and at this crossing the static gain at code 8
+every corner (then listed as calinv_gain in signoff/pending), and at this crossing the static gain at code 8
 was 1.072 on the schematic (table above), on the other side of one. The miss is listed in signoff/pending as crossing_follow_gain.
 
 Summary

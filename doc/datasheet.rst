@@ -4,7 +4,10 @@ gavota datasheet
 gavota is a unity-gain buffer for the MPPT sampler of an energy-harvesting PMU on IHP
 SG13G2. It takes the sampled fractional open-circuit voltage through about 10 kOhm and
 drives the 40 pF hold capacitor that the MPPT comparator reads. It runs from the 0.35 to
-0.45 V cold-start rail over 0 to 70 C and draws 28.7 nW at 0.4 V and 27 C.
+0.45 V cold-start rail over 0 to 70 C. At 0.4 V and 27 C with the trim running at code 8,
+the OTA draws 29.4 nW from vdd, and the trim path draws 31.7 nW (cal_driver) and 311 nW
+(ddpm_mod) from the 1.2 V vddh, 372 nW in all. Nearly all of it keeps the DDPM stream
+running. A static binary-weighted trim, with the clock stopped after trim, is later work.
 
 The amplifier is a digital-based OTA (DB-OTA) after Toledo et al., "Dynamic and Static
 Calibration of Ultra-Low-Voltage, Digital-Based Operational Transconductance Amplifiers"
@@ -20,18 +23,22 @@ Block diagram
 
 ::
 
-    in --10k--+--> INV1P ----------------+-- a_p --> dm_chain --> x_p --+--> output_stage --> out --> 40 pF
-              +--> CALINV (gated) -------+-> cal_filter into a_p        |      MPout/MNout
-    vcmp -----+--> SUMP -----------------+                              +--> cm_extractor --> vcmp
-    out ----------> INV1N ---------------+-- a_n --> dm_chain --> x_n --+      MNcmp/MPcmp, C_CMP
-    vcmp ---------> SUMN ----------------+
+    in --10k--+--> INV1P -------------------+-- a_p --> dm_chain --> x_p --+--> output_stage --> out --> 40 pF
+              +--> CALINV, P + 0.5 N (up) --+-> cal_filter into a_p          |      MPout/MNout
+              +--> CALINV, 2 P + N (down) --+                                +--> cm_extractor --> vcmp
+    vcmp ---------> SUMP -------------------+                                |      MNcmp/MPcmp, C_CMP
+    out ----------> INV1N ------------------+-- a_n --> dm_chain --> x_n --+
+    vcmp ---------> SUMN -------------------+
 
-    code[3:0], clk, rst_n --> ddpm_mod (1.2 V) --> stream --> cal_driver (1.2 V) --> cal_g --> CALINV switches
+    code[3:0], clk, rst_n --> ddpm_mod (1.2 V) --> stream --> cal_driver (1.2 V) --> cal_g, cal_gb --> CALINV switches
 
 When (x_p, x_n) is (1, 0) MPout charges the load, and when it is (0, 1) MNout discharges
 it. In (1, 1) and (0, 0) the output holds and the pumps of cm_extractor move vcmp, so that
 both branches see the same common mode. Code n holds cal_g high for n of the 16 slots of
-T0 = 32 us, and cal_filter averages the calibration current before it reaches a_p. Code 8
+T0 = 32 us, and cal_filter averages the calibration current before it reaches a_p. Every
+calibration device is gated from inp, and both halves follow one shape of the unit's
+pull-up and pull-down currents (P and N), so the trim current at code 8 is zero at every
+input level and the follower gain at code 8 does not depend on the trim. Code 8
 is the centre of the trim range, and code 0 is the state in which the stream rests once
 rst_n has cleared the modulator.
 
@@ -96,12 +103,8 @@ from its layout (capacitance only), the six other leaves from their xschem schem
 estimated wire loads, and ddpm_mod in Icarus through d_cosim. The input comes through
 10 kOhm with 1 us edges, the clock with real edges, and the load is five cap_cmim plates.
 Unless a line says otherwise, a figure comes from the ``signoff run`` of signoff/gavota.toml
-and signoff/gavota_core.toml in the .ci/run on a clean clone of commit
-5b19458 ("Add the real-number model with its parameter bench, the modulator's testbenches and OpenROAD flow, and the weak_output and ddpm_bits faults; run thd and bandwidth at the crossings"),
-called the CI run below. The transistor benches and the circuit are the same as in the
-.ci/run of commit "Record the review rows CC1 to CC6 and RM1 to RM5, thd_extracted on the
-layout, and make sim from a fresh clone; drop the output_power pending row", and their
-figures came out the same in both runs.
+and signoff/gavota_core.toml in the .ci/run on a clean clone of commit bd00584, called the
+CI run below.
 
 Model figures come from the real-number model (doc/model.rst) with parameters that the
 model_params bench printed at each corner in the CI run. Noise is not stated: ngspice has
@@ -126,85 +129,99 @@ typ is tt_27c_400mv.
      - Origin
    * - Follower gain
      - fundamental, in to out
-     - 0.965 (ff)
-     - 0.974
-     - 0.998 (ss)
+     - 0.979 (tt)
+     - 0.979
+     - 1.032 (ss)
      - 0.95 to 1.05
      - transistors, thd bench
    * - THD
      - 40 mV peak, 100 Hz
-     - 0.53 % (tt)
-     - 0.53 %
-     - 1.56 % (ss)
+     - 0.17 % (ff)
+     - 0.76 %
+     - 1.36 % (ss)
      - 3 % at tt, 5 % at every corner
      - transistors, thd bench
    * - THD, core extracted
      - as above, tt only
      -
-     - 0.534 %
+     - 0.756 %
      -
      - 3 %
      - extracted core, gavota_core's thd bench
    * - THD, 60 mV peak
      - tt only
      -
-     - 0.66 %
+     - 0.78 %
      -
      - 2 % (stretch)
      - transistors, thd bench at amp = 0.06
+   * - Static gain at code 0
+     - cal_g held low, vdd/2 +- 20 mV
+     - 0.920 (ss), missed
+     - 0.986
+     - 0.986 (tt)
+     - 0.95 to 1.05 (project row, pending)
+     - transistors, gain bench
+   * - Static gain at code 15
+     - interpolated between cal_g low and high
+     - 0.907 (tt), missed
+     - 0.907
+     - 1.055 (ss), missed
+     - 0.95 to 1.05 (project row, pending)
+     - transistors, gain bench
    * - Offset at code 8
      - DC input at vdd/2, nominal devices
-     - -2.31 mV (tt)
-     - -2.31 mV
-     - -1.84 mV (ss)
+     - 0.35 mV (ss)
+     - 2.90 mV
+     - 5.06 mV (ff)
      - 10 mV
      - transistors, offset bench
    * - Offset after trim
      - 20 mismatch seeds, tt
-     - -2.78 mV
-     - -1.34 mV (mean)
-     - -0.12 mV
+     - -0.10 mV
+     - 1.88 mV (mean)
+     - 7.04 mV
      - 6 mV on 18 of 20
      - transistors, trim bench
    * - Closed-loop bandwidth
      - -3 dB, 40 mV tones of 1 to 8 kHz
-     - 1714 Hz (ss)
+     - 1540 Hz (ss)
      - 8 kHz or more
      - 8 kHz or more
      - 1 kHz
      - transistors, bandwidth bench
    * - Step overshoot
      - 20 mV step, worse edge
-     - 8.81 % (ff)
-     - 19.2 %
-     - 19.2 % (tt)
+     - 9.89 % (tt)
+     - 9.89 %
+     - 18.2 % (ss)
      - 20 %
      - transistors, step bench
    * - Step settling
      - error 2 ms after the step, worse edge
-     - 0.04 mV (ss)
-     - 0.12 mV
-     - 0.71 mV (ff)
+     - 0.06 mV (tt)
+     - 0.06 mV
+     - 0.58 mV (ff)
      - 2 mV
      - transistors, step bench
    * - Start-up
      - output within 10 mV of the input
-     - 0.03 ms (ff)
-     - 0.06 ms
-     - 0.80 ms (ss)
+     - 0.04 ms (ff)
+     - 0.21 ms
+     - 0.83 ms (ss)
      - 5 ms
      - transistors, startup bench
    * - OTA power
      - code 8, stream running, from vdd
-     - 1.50 nW (ss)
-     - 28.7 nW
-     - 294 nW (ff)
+     - 1.40 nW (ss)
+     - 29.4 nW
+     - 296 nW (ff)
      - 30 nW at tt, 15 nW stretch
      - transistors, offset bench
    * - Model against transistors
      - THD, 40 mV, code 8, tt
      -
-     - 0.19 pp (model 0.85 %, transistors 0.66 %)
+     - 0.0005 pp (model 0.756 %, transistors 0.756 %)
      -
      - 1.0 pp
      - model and transistors, model bench
@@ -221,14 +238,14 @@ takes its parameters from it (doc/model.rst). Its slews are held by project rows
      - ff_70c_450mv
      - Limit
    * - Output rise slew, MPout into 40 pF
-     - 351 V/s
-     - 4259 V/s
-     - 14463 V/s
+     - 287 V/s
+     - 2277 V/s
+     - 6574 V/s
      - 251 V/s
    * - Output fall slew, MNout into 40 pF
-     - 361 V/s
-     - 1455 V/s
-     - 3086 V/s
+     - 351 V/s
+     - 1382 V/s
+     - 2897 V/s
      - 251 V/s
    * - vcmp rise slew
      - 595 V/s
@@ -240,24 +257,26 @@ takes its parameters from it (doc/model.rst). Its slews are held by project rows
      - 8789 V/s
      - 17868 V/s
      - 600 V/s
-   * - Branch delay through dm_chain
-     - 25.9 us
-     - 1.93 us
-     - 0.30 us
+   * - Averaged trim current, time to 63 %
+     - 1856 us
+     - 85.9 us
+     - 15.8 us
      - recorded
 
 A 40 mV tone at 1 kHz, the bandwidth condition, peaks at 251 V/s. The plan's budget of
 600 V/s for every slew at ss_0c_350mv is met by the vcmp fall alone (doc/failures.rst).
 
 The THD against amplitude from the model is in the plots below. The output ripple at
-code 8 is 0.17 mV pp at tt, 0.07 mV at ss and 0.86 mV at ff, and vcmp moves by 23.5, 39.1
-and 19.1 mV pp (offset bench).
+code 8 is 0.23 mV pp at tt, 0.03 mV at ss and 0.82 mV at ff, and vcmp moves by 22.7, 39.1
+and 18.8 mV pp (offset bench). The rppd degeneration of MPout halves its rise slew at tt,
+which holds the step overshoot, and takes the ss rise from 351 to 287 V/s (doc/failures.rst).
 
 Corner crossings
 ----------------
 
-The crossings of process, supply, temperature and passives were run outside CI, one
-signoff sim call for each bench and crossing (doc/crossings.rst): ff at 0.35 V, ss at
+The crossings of process, supply, temperature and passives were run outside CI, on the
+buffer before its calibration halves were gated from inp alone, and not run again since.
+There was one signoff sim call for each bench and crossing (doc/crossings.rst): ff at 0.35 V, ss at
 0.45 V, sf and fs at 0.4 V, and tt with wcs and bcs passives. The thd and bandwidth benches
 ran with the core extracted, the gain, offset, step and start-up benches on the schematic
 before the core was drawn, and the step again with the core extracted at tt with bcs
@@ -291,8 +310,9 @@ passives.
 Input range
 -----------
 
-The offset and power rows hold at every corner for a DC input from vdd/2 - 40 mV to vdd/2
-(offset bench swept by ``make input-range``, schematic, doc/input_range.rst). At tt the OTA
+On the buffer before its calibration halves were gated from inp alone, the offset and power
+rows held at every corner for a DC input from vdd/2 - 40 mV to vdd/2 (offset bench swept by
+``make input-range``, schematic, doc/input_range.rst); the sweep was not run again since. At tt the OTA
 power passes 30 nW at -60 and +20 mV, and at ff the buffer does not follow at -80 mV.
 
 Trim
@@ -306,11 +326,11 @@ Trim
      - Limit
      - Origin
    * - Code 0 from code 8
-     - 19.8 mV
+     - 15.04 mV
      - 15 mV or more
      - transistors, trimsweep bench
    * - Code 15 from code 8
-     - 15.7 mV
+     - 15.58 mV
      - 15 mV or more
      - transistors, trimsweep bench
    * - Largest step between codes
@@ -318,7 +338,7 @@ Trim
      - 3 mV or less
      - transistors, trimsweep bench
    * - Offset with the clock stopped under reset
-     - 17.7 mV (8.1 at ss, 20.6 at ff)
+     - 18.1 mV (6.4 at ss, 39.6 at ff)
      - recorded
      - transistors, offset bench
 
@@ -335,22 +355,22 @@ Mismatch
      - 20 transistor seeds
      - 200 model seeds
    * - Offset before trim (code 8), mean
-     - -1.46 mV
+     - 0.13 mV
      - -0.61 mV
    * - Offset before trim, 1 sigma
-     - 2.13 mV
+     - 1.91 mV
      - 1.80 mV
    * - Offset before trim, range
-     - -5.07 to 2.41 mV
+     - -3.75 to 3.39 mV
      - -6.31 to 3.87 mV
    * - Offset after trim, range
-     - -2.78 to -0.12 mV
+     - -0.10 to 7.04 mV
      - -3.32 to -0.65 mV
    * - Offset after trim, 1 sigma
-     - 0.88 mV
+     - 1.49 mV
      - 0.67 mV
    * - Seeds within 6 mV after trim
-     - 20 of 20
+     - 19 of 20
      - 200 of 200
    * - Codes chosen
      - 6 to 9
@@ -374,15 +394,15 @@ Power
      - Origin
    * - OTA, code 8
      - vdd
-     - 1.50 nW
-     - 28.7 nW
-     - 294 nW
+     - 1.40 nW
+     - 29.4 nW
+     - 296 nW
      - transistors, offset bench
    * - cal_driver, code 8
      - vddh
-     - 8.77 nW
-     - 28.5 nW
-     - 111 nW
+     - 12.3 nW
+     - 31.7 nW
+     - 115 nW
      - transistors, offset bench
    * - ddpm_mod, code 8
      - vddh
@@ -450,21 +470,25 @@ What is not met
 signoff/pending lists every row that is missed and every part that is not built, with its
 best figure. At the CI run these were:
 
-- Step overshoot at the crossing tt_27c_400mv_bcs: 30.7 % on the rising edge with the core
-  extracted, against 20 %.
-- Follower gain at the crossing ff_70c_350mv: 0.939, against 0.95.
-- Input range: the rows hold at every corner from vdd/2 - 40 mV to vdd/2 only.
-- Follower gain against code: the static gain at codes 0 and 15 is not held within 0.95 to
-  1.05 at every corner (calinv_gain).
+- Static gain at the end codes: 0.920 at code 0 at ss, 0.907 at code 15 at tt and 1.055 at
+  code 15 at ss, against 0.95 to 1.05 (gain_code0, gain_code15). A fixed weighting of the
+  calibration devices cannot follow the unit's slope ratio over the corners
+  (doc/failures.rst).
+- Step overshoot at the crossing tt_27c_400mv_bcs and follower gain at the crossing
+  ff_70c_350mv, both measured before the trim change and not run again.
+- Input range: the rows held at every corner from vdd/2 - 40 mV to vdd/2 only, before the
+  trim change.
 - Unit trip point: the unit inverter trips 25 mV below vdd/2 at tt (unit_trip).
-- Input kick: cal_g edges move in by 0.78 mV pp at tt and 2.11 mV pp at ff, against the
+- Input kick: cal_g edges move in by 0.55 mV pp at tt and 1.40 mV pp at ff, against the
   plan's 0.5 mV.
-- CI time: 381 core-minutes and 63 minutes on 8 cores, against 180 core-minutes and the
+- CI time: 295 core-minutes and 49 minutes on 8 cores, against 150 core-minutes and the
   30-minute aim.
 - The static binary-weighted trim beside DDPM is later work.
 
 Every row of the specification is met at the three corners in the CI run. The stretch row
-power_low (15 nW) is missed at 28.7 nW, and thd_60mv is met at 0.66 %.
+power_low (15 nW) is missed at 29.4 nW, thd_60mv is met at 0.78 %, and the project's
+stretch row trim_gain_aim finds 2 of 20 seeds with an interpolated gain at their code within
+0.97 to 1.03.
 
 Plots
 -----
@@ -474,10 +498,8 @@ Each plot is drawn by a make target from the run that it names.
 .. image:: follower_tt.png
 
 Input and output of the thd bench at tt_27c_400mv (40 mV peak, 100 Hz, code 8, core
-extracted), from the .ci/run of commit "Record the review rows CC1 to CC6 and RM1 to RM5,
-thd_extracted on the layout, and make sim from a fresh clone; drop the output_power pending
-row", drawn with the plotting call of benches/follower.py (`make sim` draws the same plot
-from its own run).
+extracted), from the CI run, drawn with the plotting call of benches/follower.py (`make sim`
+draws the same plot from its own run).
 
 .. image:: model_thd.png
 

@@ -337,7 +337,8 @@ target makes.
      - The 19.2 % step overshoot at tt is two level-dependent halves settling apart.
      - serious
      - One shape for both halves removes the level dependence at code 8; what remained
-       was slew times loop delay, cut by rppd degeneration of MPout and MNout.
+       was slew times loop delay, cut by rppd degeneration of MPout and MNout: 9.9 %
+       at tt, 18.2 % at ss and 13.1 % at ff in the .ci/run of commit bd00584.
      - step bench at every corner in CI.
    * - BR3
      - The trim path (cal_driver and ddpm_mod) draws about twelve times the OTA.
@@ -350,7 +351,8 @@ target makes.
      - serious
      - The model's deck now reads as the thd deck, element for element, with the same
        .param and .tran lines. Element order or a numeric .tran moved one period's THD by
-       up to 0.13 pp, because the relay loop takes another path (doc/model.rst).
+       up to 0.13 pp, because the relay loop takes another path (doc/model.rst). Both gave
+       0.756171 % in the .ci/run of commit bd00584.
      - model bench in CI (transistor_thd_pct against thd_pct of the thd bench at tt);
        tests/test_model_bench.py.
    * - BR5

@@ -443,3 +443,14 @@ milliseconds after each step.
 
 Fix: the mirror went back to 0.3/6, and the spans keep their small margin (doc/corners.rst).
 Wider spans need both mirrors scaled together, and the largest step grows with them.
+
+Input kick of the calibration switches
+--------------------------------------
+
+Each cal_g edge reaches the input through the gate-drain capacitance of the calibration
+devices, whose drains the switches swing. With the redrawn core the offset bench gave
+0.78 mV pp at tt and 2.11 mV pp at ff against the plan's 0.5 mV.
+
+Attempt: the calibration pMOS went to half a unit (1.2/2) with the trim change, which
+halves their gate-drain capacitance. The .ci/run of commit bd00584 gave 0.55 mV pp at tt and
+1.40 mV pp at ff, still above the plan's line, so input_kick stays in signoff/pending.

@@ -93,10 +93,7 @@ Verification
 ------------
 
 All results below come from the whole ``signoff run signoff/gavota_core.toml`` in the
-.ci/run on a clean clone of commit "Record the review rows CC1 to CC6 and RM1 to RM5,
-thd_extracted on the layout, and make sim from a fresh clone; drop the output_power pending
-row", which ended SIGNOFF PASS with 52.0 fF of wiring. The wiring by node further down was
-read from the run of the redrawn core's commit, whose layout script is unchanged since.
+.ci/run on a clean clone of commit bd00584, which ended SIGNOFF PASS with 62.2 fF of wiring.
 
 The configuration reads the GDS but does not build it, so ``make signoff`` builds the
 layout first.
@@ -109,26 +106,21 @@ layout first.
    * - drc
      - no violation in the kit's KLayout deck (one thread, antenna and density rules not run)
    * - lvs
-     - 20 devices and 11 ports match
+     - 26 devices and 12 ports match (netgen counts 30 with the dummies)
    * - pex
-     - 52.0 fF of wiring capacitance, no resistors (parasitics = "c")
+     - 62.2 fF of wiring capacitance, no resistors (parasitics = "c")
    * - faults
      - core_dummy caught by lvs
    * - spec
-     - thd_extracted 0.534 % at tt_27c_400mv (at most 3 %), met on the extracted core
+     - thd_extracted 0.756 % at tt_27c_400mv (at most 3 %), met on the extracted core
 
 The thd_extracted row runs the thd bench (40 mV peak at 100 Hz, code 8, stream running)
-on the whole follower with gavota_core replaced by its extracted netlist. THD at tt is
-0.534 % at a gain of 0.974. The first layout gave 0.652 %, against 0.609 % at the same
-gain with every leaf from its schematic (``signoff sim signoff/gavota_core.toml thd
---corner tt_27c_400mv --schematic``, run once on that layout's commit).
-The other six leaves of the bench are simulated from their schematics. signoff/gavota_core.toml
-lists gavota_core as its only cell and takes the six other netlists through [spice] include,
-so signoff judges the row on the layout; listed as cells without a layout, they held the
-row to the schematic in earlier runs. The same 0.534 % came from ``signoff sim
-signoff/gavota_core.toml thd --corner tt_27c_400mv`` with that configuration, which reported
-the row as met on extracted netlists.
-Every other check of the run passed, and lef, rebuilt and goals had nothing to judge.
+on the whole follower with gavota_core replaced by its extracted netlist, and the other six
+leaves from their schematics. signoff/gavota_core.toml lists gavota_core as its only cell and
+takes the six other netlists through [spice] include, so signoff judges the row on the
+layout. THD at tt is 0.756 % at a gain of 0.979, the same figure as the thd bench of
+signoff/gavota.toml in the same run. The schematic core was not run through the same bench
+on this commit.
 
 Magic extracts capacitance only, and no inductance. The wiring capacitance on each node
 is the sum of the extracted capacitors that touch it.
@@ -139,41 +131,35 @@ is the sum of the extracted capacitors that touch it.
    * - Node
      - Wiring (fF)
    * - vss
-     - 31.18
+     - 37.97
    * - inp
-     - 22.58
+     - 31.07
+   * - vdd
+     - 12.00
    * - inn
      - 11.99
-   * - vdd
-     - 11.03
-   * - vcmp
-     - 8.10
-   * - cps
-     - 3.76
+   * - cal_gb
+     - 5.83
+   * - cal_g
+     - 5.59
    * - a_p
      - 2.89
-   * - cns
-     - 2.85
-   * - cal_gb
-     - 2.78
-   * - cal_g
-     - 2.66
    * - a_n
      - 1.74
    * - cal_up
-     - 1.62
+     - 1.72
+   * - cal_dnp
+     - 1.61
+   * - cal_upn
+     - 0.83
    * - cal_dn
-     - 0.81
+     - 0.82
 
-a_p carries 1.2 fF more wiring than a_n, because its two drains are the outer ones of the
-pMOS row. inp carries about twice the wiring of inn, because its bus also reaches CALINV,
-and 3.1 fF of it couples to inn. Both inputs are driven from low impedances in the
-buffer (the 1 pF source node and the 40 pF output), so that coupling hardly moves them.
-
-Note that Magic gives the dummy switches, whose drain and source are one net, source
-areas of 4.29 um2 (XMDSWP on cps) and 1.54 um2 (XMDSWN on cns), against 0.68 um2 and
-0.10 um2 on their drain side, so the junction capacitance on cps and cns is overstated in
-the extracted netlist. We keep Magic's values.
+The switch nodes inside the cell carry 1.4 to 3.6 fF each. a_p and a_n carry the same wiring
+as in the previous layout, because the pair and its wiring did not move. inp grew from 22.6
+to 31.1 fF, because it now reaches all six calibration devices. Both inputs are driven from
+low impedances in the buffer (the 1 pF source node and the 40 pF output), so that wiring
+hardly moves them.
 
 Coupling between signal nets
 ----------------------------
@@ -181,9 +167,10 @@ Coupling between signal nets
 The first layout put 2.66 fF between a_p and a_n, whose metal2 buses ran side by side 0.4 um
 apart, and 5.3 fF of wiring on each, which raised the step overshoot at tt from 12.8 % to
 39.5 %. The present layout keeps 0.47 fF between them, with 2.9 fF of wiring on a_p and
-1.7 fF on a_n, and the overshoot is 19.2 % at tt and 19.0 % at ss (doc/failures.rst).
-Taking inp away from the switch gates also cut the coupling of cal_g and cal_gb into inp
-from 0.69 and 0.61 fF to 0.05 and 0.03 fF.
+1.7 fF on a_n, and the overshoot is 9.9 % at tt and 18.2 % at ss in the CI run
+(doc/failures.rst). Keeping inp away from the switch gates holds the coupling of cal_g and
+cal_gb into inp at 0.05 and 0.02 fF (from the extraction of the redrawn core, read before
+the CI run on the same GDS).
 
 Planted fault
 -------------

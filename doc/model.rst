@@ -280,6 +280,12 @@ the thd bench reads once its includes are expanded, and tests/test_model_bench.p
 the elements, parameters and .tran line against benches/thd.sp. Both benches then give
 0.534 % at tt, and thd_error_pp rises to 0.32 pp.
 
+On the present circuit (calibration halves gated from inp alone), the .ci/run of commit
+bd00584 gave a transistor THD of 0.756171 % in both the thd bench and the model bench, and a
+model THD of 0.756 %, so thd_error_pp was 0.0005 pp. The model's agreement there is closer
+than the 0.13 pp to which one period is known, so it says no more than that the model lies
+within that band. The tables above are from the buffer before the trim change.
+
 Records outside CI
 ------------------
 

@@ -51,36 +51,40 @@ The figures are simulations of the buffer with gavota_core extracted from its la
 (capacitance only) and the six other leaves from their xschem schematics with estimated
 wire loads, with the modulator in Icarus through d_cosim. Every figure comes from the whole
 `signoff run` of signoff/gavota.toml and signoff/gavota_core.toml in one .ci/run on a clean
-clone of commit 5b19458 ("Add the real-number model with its parameter bench, the
-modulator's testbenches and OpenROAD flow, and the weak_output and ddpm_bits faults; run
-thd and bandwidth at the crossings"), which ended SIGNOFF PASS for both. The transistor
-rows gave the same figures as in the .ci/run of commit f165f48, before the model was added.
+clone of commit bd00584, which ended SIGNOFF PASS for gavota_core and SIGNOFF OPEN for
+gavota, whose only misses are the two gain rows at the end codes in signoff/pending. The
+margin is the worst corner's distance from the limit as a share of the limit (for the gain
+rows, of the 0.05 half band); a negative margin is a miss.
 
-| row | limit | tt_27c_400mv | ss_0c_350mv | ff_70c_450mv |
-|---|---|---|---|---|
-| follower gain (follow_typical, follow_corners) | 0.95 to 1.05 | 0.974 | 0.998 | 0.965 |
-| THD, 40 mV at 100 Hz (thd_typical, thd_corners) | 3 % at tt, 5 % | 0.53 % | 1.56 % | 1.42 % |
-| THD with the core extracted (thd_extracted, gavota_core) | 3 % | 0.53 %, judged on the layout | | |
-| THD, 60 mV (thd_60mv, stretch) | 2 % | 0.66 % | | |
-| offset at code 8 (offset_code8) | 10 mV | -2.31 mV | -1.84 mV | -2.20 mV |
-| offset after trim, 20 seeds (offset_trimmed) | 18 of 20 within 6 mV | 20 of 20, -2.78 to -0.12 mV | | |
-| closed-loop bandwidth (bandwidth) | 1 kHz | 8 kHz or more | 1714 Hz | 8 kHz or more |
-| step overshoot, worse edge (step_overshoot) | 20 % | 19.2 % | 19.0 % | 8.81 % |
-| step settling from 2 ms, worse edge (step_settle) | 2 mV | 0.12 mV | 0.04 mV | 0.71 mV |
-| start-up (startup) | 5 ms | 0.06 ms | 0.80 ms | 0.03 ms |
-| OTA power at code 8 (power, power_low stretch) | 30 nW, 15 nW | 28.7 nW | 1.50 nW | 294 nW |
-| cal_driver power from vddh | reported apart | 28.5 nW | 8.8 nW | 111 nW |
-| output stage's own power (power_output_stage_nw) | 3 nW | 0.18 nW | 0.02 nW | 10.8 nW |
-| trim span, code 0 from code 8 (trim_span_low) | 15 mV | 19.8 mV | | |
-| trim span, code 15 from code 8 (trim_span_high) | 15 mV | 15.7 mV | | |
-| largest trim step (trim_step) | 3 mV | 2.72 mV | | |
-| output ripple at code 8 | 2 mV pp | 0.17 mV | 0.07 mV | 0.86 mV |
-| vcmp ripple at code 8 | 40 mV pp | 23.5 mV | 39.1 mV | 19.1 mV |
-| input kick, in_ripple_pp_mv | 0.5 mV pp | 0.78 mV | 0.15 mV | 2.11 mV |
-| offset with the clock stopped under reset | recorded | 17.7 mV | 8.1 mV | 20.6 mV |
-| model THD against transistors, 40 mV, code 8 (model_agreement) | 1.0 pp | 0.19 pp (model 0.85 %, transistors 0.66 %) | | |
-| output rise and fall slew (output_rise_slew, output_fall_slew) | 251 V/s | 4259 / 1455 V/s | 351 / 361 V/s | 14463 / 3086 V/s |
-| vcmp rise and fall slew (vcmp_rise_slew, vcmp_fall_slew) | 251 V/s, 600 V/s | 15051 / 8789 V/s | 595 / 2405 V/s | 73291 / 17868 V/s |
+| row | limit | tt_27c_400mv | ss_0c_350mv | ff_70c_450mv | margin |
+|---|---|---|---|---|---|
+| follower gain (follow_typical, follow_corners) | 0.95 to 1.05 | 0.979 | 1.032 | 0.993 | 37 % |
+| THD, 40 mV at 100 Hz (thd_typical, thd_corners) | 3 % at tt, 5 % | 0.76 % | 1.36 % | 0.17 % | 73 % |
+| THD with the core extracted (thd_extracted, gavota_core) | 3 % | 0.76 %, judged on the layout | | | 75 % |
+| THD, 60 mV (thd_60mv, stretch) | 2 % | 0.78 % | | | 61 % |
+| offset at code 8 (offset_code8) | 10 mV | 2.90 mV | 0.35 mV | 5.06 mV | 49 % |
+| offset after trim, 20 seeds (offset_trimmed) | 18 of 20 within 6 mV | 19 of 20, -0.10 to 7.04 mV | | | 5.6 % |
+| closed-loop bandwidth (bandwidth) | 1 kHz | 8 kHz or more | 1540 Hz | 8 kHz or more | 54 % |
+| step overshoot, worse edge (step_overshoot) | 20 % | 9.9 % | 18.2 % | 13.1 % | 9 % |
+| step settling from 2 ms, worse edge (step_settle) | 2 mV | 0.06 mV | 0.13 mV | 0.58 mV | 71 % |
+| start-up (startup) | 5 ms | 0.21 ms | 0.83 ms | 0.04 ms | 83 % |
+| OTA power at code 8 (power, power_low stretch) | 30 nW, 15 nW | 29.4 nW | 1.40 nW | 296 nW | 1.9 % (stretch missed) |
+| static gain at code 0 (gain_code0, pending) | 0.95 to 1.05 | 0.986 | 0.920 | 0.977 | -59 % |
+| static gain at code 15 (gain_code15, pending) | 0.95 to 1.05 | 0.907 | 1.055 | 0.967 | -86 % |
+| trim span, code 0 from code 8 (trim_span_low) | 15 mV | 15.04 mV | | | 0.3 % |
+| trim span, code 15 from code 8 (trim_span_high) | 15 mV | 15.58 mV | | | 3.8 % |
+| largest trim step (trim_step) | 3 mV | 2.72 mV | | | 9 % |
+| model THD against transistors, 40 mV, code 8 (model_agreement) | 1.0 pp | 0.0005 pp (model 0.756 %, transistors 0.756 %) | | | 100 % |
+| output rise slew (output_rise_slew) | 251 V/s | 2277 V/s | 287 V/s | 6574 V/s | 14 % |
+| output fall slew (output_fall_slew) | 251 V/s | 1382 V/s | 351 V/s | 2897 V/s | 40 % |
+| vcmp rise slew (vcmp_rise_slew) | 251 V/s | 15051 V/s | 595 V/s | 73291 V/s | 137 % |
+| vcmp fall slew (vcmp_fall_slew) | 600 V/s | 8789 V/s | 2405 V/s | 17868 V/s | 301 % |
+| cal_driver power from vddh | reported apart | 31.7 nW | 12.3 nW | 115 nW | |
+| output stage's own power (power_output_stage_nw) | 3 nW (plan) | 0.17 nW | 0.01 nW | 10.5 nW | |
+| output ripple at code 8 | 2 mV pp (plan) | 0.23 mV | 0.03 mV | 0.82 mV | |
+| vcmp ripple at code 8 | 40 mV pp (plan) | 22.7 mV | 39.1 mV | 18.8 mV | |
+| input kick, in_ripple_pp_mv | 0.5 mV pp (plan) | 0.55 mV | 0.17 mV | 1.40 mV | |
+| offset with the clock stopped under reset | recorded | 18.1 mV | 6.4 mV | 39.6 mV | |
 
 The modulator's rows are judged once, in Icarus and in the OpenROAD flow:
 
@@ -99,19 +103,16 @@ offset_code8), weak_output (MNout at a quarter of its width, output_fall_slew), 
 (a floating dummy in the core's layout, LVS of gavota_core) and ddpm_bits (the slot select
 in reversed bit order, modulator_bench).
 
-The limits of the output stage's power, the two ripples and the input kick are the plan's
-budgets, not rows. doc/corners.rst gives the power of every leaf at each corner. With the
-meters in the offset deck the operating point at ss falls back to ngspice's transient one,
-and the ss offset at code 8 moved from +0.63 to -1.84 mV: at ss the rest point depends on
-where the run starts (doc/corners.rst). The modulator's power comes from OpenSTA on the routed
-netlist (flow bench), apart from the OTA and the driver. The 20 trimmed seeds land at codes 6
-to 9, with the gain at their code between 0.935 and 1.030 (trim bench, gain_at_code). The
-gain of the static states is not yet held near one at the end codes (signoff/pending,
-calinv_gain). The rows and parts that are not met or not built are listed in
-signoff/pending with their best figure. The step overshoot at tt and ss is met by less
-than one percentage point with the drawn core. The first layout missed it (39.5 % and
-31.0 %) through the wiring on a_p and a_n, and the redrawn one lightens both nodes
-(doc/failures.rst).
+At tt the buffer draws 29.4 nW from vdd and the trim path 31.7 nW (cal_driver) and 311 nW
+(ddpm_mod) from vddh. The step overshoot, the spans, the step and the power keep less than
+20 % margin, and doc/corners.rst lists them with what was tried. The trimmed seeds land at
+codes 6 to 9. Their offsets after trim lie between -0.1 and 3.2 mV but for one seed at
+7.0 mV, which lies off the interpolation between its static states by more than the 2 mV
+of the plan; that seed was not examined further. The trim bench's gain at the chosen code,
+interpolated between the static states, reads 0.90 to 1.00, and 2 of 20 seeds lie within
+0.97 to 1.03 (the stretch row trim_gain_aim); the running gain at code 8 is 0.979 at tt
+(thd bench). The crossings and the input-range sweep were not run again after the trim
+change (doc/crossings.rst, doc/input_range.rst).
 
 ![follower at tt](doc/follower_tt.png)
 
@@ -208,7 +209,7 @@ doc/datasheet.rst from the signoff run under RUN.
 `make thd-codes` runs the THD bench at typical with codes 0 and 15 (about 15 minutes each,
 two at a time with -j2) and writes their thd_pct and gain into build/thd_codes.txt.
 `make gain-corners` runs the static gain bench at every corner into build/gain_corners.txt,
-because signoff leaves out a bench that no row reads.
+with its whole printout; CI runs the same bench for the rows gain_code0 and gain_code15.
 
 ## Tools
 
