@@ -12,6 +12,13 @@ inp alone (doc/failures.rst, "Trim offset moved with the input level"). The cros
 not run again on the present circuit, so they say nothing yet of its step overshoot or gain
 there.
 
+Two crossings were run again on the present circuit, with the core extracted, one signoff
+sim call each from signoff/crossings/gavota_crossings.toml. At tt_27c_400mv_bcs the step
+bench gave 26.0 % overshoot on the rising edge and 0.25 % on the falling edge (settling
+0.06 mV), against 30.7 % before, so step_overshoot is still missed there. At ff_70c_350mv the thd
+bench gave a gain of 0.981 and 0.33 % THD, against 0.939 and 1.54 % before, so follow_corners
+is met there now. The other crossings and benches were not run again.
+
 The corners are in signoff/crossings/gavota_crossings.toml. It includes
 signoff/gavota.toml, so the benches, rows and limits are the same as in CI, and its folder
 keeps it out of the configurations that ``make signoff`` runs. vddh and the passives

@@ -275,7 +275,9 @@ Corner crossings
 ----------------
 
 The crossings of process, supply, temperature and passives were run outside CI, on the
-buffer before its calibration halves were gated from inp alone, and not run again since.
+buffer before its calibration halves were gated from inp alone. Two were run again on the
+present circuit with the core extracted: the step at tt_27c_400mv_bcs (26.0 %, still
+missed) and the thd bench at ff_70c_350mv (gain 0.981, THD 0.33 %, now met).
 There was one signoff sim call for each bench and crossing (doc/crossings.rst): ff at 0.35 V, ss at
 0.45 V, sf and fs at 0.4 V, and tt with wcs and bcs passives. The thd and bandwidth benches
 ran with the core extracted, the gain, offset, step and start-up benches on the schematic
@@ -286,19 +288,19 @@ passives.
    :header-rows: 1
 
    * - Figure
-     - Worst crossing
+     - Worst crossing, before the trim change
      - Limit
    * - THD, 40 mV
-     - 1.54 % (ff_70c_350mv)
+     - 1.54 % (ff_70c_350mv); 0.33 % there now
      - 5 %
    * - Follower gain
-     - 0.939 (ff_70c_350mv), missed
+     - 0.939 (ff_70c_350mv), missed; 0.981 there now
      - 0.95 to 1.05
    * - Offset at code 8
      - 4.44 mV (ss_0c_450mv)
      - 10 mV
    * - Step overshoot
-     - 30.7 % (tt_27c_400mv_bcs, core extracted), missed
+     - 30.7 % (tt_27c_400mv_bcs, core extracted), missed; 26.0 % there now, missed
      - 20 %
    * - Bandwidth
      - 8 kHz or more at every crossing
@@ -356,29 +358,29 @@ Mismatch
      - 200 model seeds
    * - Offset before trim (code 8), mean
      - 0.13 mV
-     - -0.61 mV
+     - 1.37 mV
    * - Offset before trim, 1 sigma
      - 1.91 mV
-     - 1.80 mV
+     - 1.67 mV
    * - Offset before trim, range
      - -3.75 to 3.39 mV
-     - -6.31 to 3.87 mV
+     - -3.19 to 5.44 mV
    * - Offset after trim, range
      - -0.10 to 7.04 mV
-     - -3.32 to -0.65 mV
+     - -1.67 to 0.95 mV
    * - Offset after trim, 1 sigma
      - 1.49 mV
-     - 0.67 mV
+     - 0.68 mV
    * - Seeds within 6 mV after trim
      - 19 of 20
      - 200 of 200
    * - Codes chosen
      - 6 to 9
-     - 5 to 10
+     - 7 to 11
 
 The transistor seeds are the 20 fixed seeds of the offset_trimmed row at tt_27c_400mv. Each
 seed takes the offsets with cal_g held low and high, interpolates its code and confirms it
-in one transient with the stream running. The model seeds move the trip loci by each device's threshold and current-factor spread, from the kit's Pelgrom coefficients and the device areas as drawn (doc/model.rst), with the parameters of the CI run at tt_27c_400mv (`make model-seeds`). The model's trim takes the offsets with cal_g held low and high from the shifted loci and confirms the code in a model transient. The model's spread before trim (1.80 mV) is a little below that of the transistor seeds (2.13 mV), and its trimmed offsets sit about 0.5 mV lower.
+in one transient with the stream running. The model seeds move the trip loci by each device's threshold and current-factor spread, from the kit's Pelgrom coefficients and the device areas as drawn (doc/model.rst), with the parameters of the CI run at tt_27c_400mv (`make model-seeds`). The model's trim takes the offsets with cal_g held low and high from the shifted loci and confirms the code in a model transient. The model's spread before trim (1.67 mV) is a little below that of the transistor seeds (1.91 mV). Its trimmed offsets sit about 2.2 mV lower and spread half as wide. We take the difference to be the transistor seeds' offset with the stream running against the interpolation between their static states (about +1.5 mV, 7.0 mV on one seed), which the model does not show, but no run separated the two.
 
 Power
 -----
@@ -474,8 +476,8 @@ best figure. At the CI run these were:
   code 15 at ss, against 0.95 to 1.05 (gain_code0, gain_code15). A fixed weighting of the
   calibration devices cannot follow the unit's slope ratio over the corners
   (doc/failures.rst).
-- Step overshoot at the crossing tt_27c_400mv_bcs and follower gain at the crossing
-  ff_70c_350mv, both measured before the trim change and not run again.
+- Step overshoot at the crossing tt_27c_400mv_bcs: 26.0 % on the present circuit, against
+  20 %. The follower gain at ff_70c_350mv, missed before, is met at 0.981.
 - Input range: the rows held at every corner from vdd/2 - 40 mV to vdd/2 only, before the
   trim change.
 - Unit trip point: the unit inverter trips 25 mV below vdd/2 at tt (unit_trip).
@@ -505,7 +507,12 @@ draws the same plot from its own run).
 
 Trimmed THD against amplitude at the three corners, from the model, with the parameters
 that the model_params bench printed in the CI run (`make model-thd MODEL_RUN=...` and
-`make model-doc-plots`). The model agrees with the transistors at tt (0.85 % against 0.66 % at 40 mV in the model bench) and at ff at code 8 (1.35 % against 1.42 % in the thd bench), but gives a third of the transistor THD at ss (0.51 % against 1.56 %), so its ss curve is not a prediction. At ff the model's trim picks code 9, and from 60 mV on the ff curve shows where the model's trip tables end rather than the circuit (doc/model.rst). The transistor THD was run at 40 mV at every corner and at 60 mV at tt.
+`make model-doc-plots`), with the trim code that the model's own trim picks (9 at tt, 7 at ss,
+11 at ff). At 40 mV the model gives 0.88 % at tt, 1.14 % at ss and 2.23 % at ff, against
+0.76, 1.36 and 0.17 % from the transistors at code 8 in the thd bench. At ff the model trims
+to code 11, and from 50 mV on the ff curve shows where the model's trip tables end rather
+than the circuit (doc/model.rst), so it is not a prediction. The transistor THD was run at
+40 mV at every corner and at 60 mV at tt.
 
 .. image:: trim_tt.png
 

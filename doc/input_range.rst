@@ -7,6 +7,9 @@ input range ends where vcmp would have to leave the supply. The specification's 
 given with the input at vdd/2, and this note records how offset and OTA power move when
 the input is taken away from it.
 
+The figures on this page were taken on the buffer before its calibration halves were
+gated from inp alone (doc/failures.rst), and the sweep was not run again since.
+
 We ran the offset bench (code 8, stream running, 10 kOhm source, 40 pF load) with its
 input at vdd/2 + vin_offset, on the schematic of commit d321ded (with the wire load
 estimates, before the core was drawn):

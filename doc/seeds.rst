@@ -8,6 +8,9 @@ interpolated offset crosses zero at some code from 0 to 15. The offset_trimmed r
 this with the stream running at tt_27c_400mv only. This note checks the same 20 seeds
 (1 to 20, the fixed seeds of that row) against the span at the two outer corners.
 
+The figures on this page were taken on the buffer before its calibration halves were
+gated from inp alone (doc/failures.rst), and the sweep was not run again since.
+
 We ran the static states alone, on the schematic of commit d321ded (with the wire load
 estimates, before the core was drawn):
 

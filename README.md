@@ -111,8 +111,9 @@ codes 6 to 9. Their offsets after trim lie between -0.1 and 3.2 mV but for one s
 of the plan; that seed was not examined further. The trim bench's gain at the chosen code,
 interpolated between the static states, reads 0.90 to 1.00, and 2 of 20 seeds lie within
 0.97 to 1.03 (the stretch row trim_gain_aim); the running gain at code 8 is 0.979 at tt
-(thd bench). The crossings and the input-range sweep were not run again after the trim
-change (doc/crossings.rst, doc/input_range.rst).
+(thd bench). Of the crossings, tt_27c_400mv_bcs (step, 26.0 %, still missed) and
+ff_70c_350mv (thd, gain 0.981, now met) were run again after the trim change; the others and
+the input-range sweep were not (doc/crossings.rst, doc/input_range.rst).
 
 ![follower at tt](doc/follower_tt.png)
 
