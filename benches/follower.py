@@ -102,16 +102,16 @@ def summarize(runs):
               f"{'met' if met else 'MISSED'} at {row['where']}", flush=True)
 
     extracted = [f"{cell} ({source})" for cell, source in sources.items() if source != "schematic"]
-    drawn = [cell for cell, source in sources.items() if source == "schematic"]
+    schematics = [cell for cell, source in sources.items() if source == "schematic"]
     say(f"netlists as run, from {cells}:")
     print(f"  layout: {', '.join(extracted) or 'none'}", flush=True)
-    print(f"  schematic: {', '.join(drawn) or 'none'}", flush=True)
+    print(f"  schematic: {', '.join(schematics) or 'none'}", flush=True)
 
     others = [name for name in values if name not in ROWS]
     if others:
         say(f"signoff's printout above also lists {', '.join(others)}, which this run does not "
             f"cover. It ran {WHERE} alone, and those lines repeat its figures.")
-    if extracted and drawn:
+    if extracted and schematics:
         say("signoff calls the rows met on the schematic because some leaves are schematics. "
             "The netlists that ran are those listed above.")
     return missed

@@ -9,6 +9,7 @@ from matplotlib.figure import Figure
 
 from .errors import MeasurementError
 from .gain import parse_values
+from .run_folder import read_text
 
 CODES = 16
 TRIM_CORNER = "tt_27c_400mv"
@@ -17,19 +18,11 @@ SEED_FOLDER = re.compile(r".*_sample_(\d+)$")
 
 # RUN FOLDER READERS
 
-def _read(path):
-    try:
-        with open(path) as file:
-            return file.read()
-    except OSError as error:
-        raise MeasurementError(f"cannot read {path}: {error.strerror}") from None
-
-
 def trim_curve(run):
     """Offset in mV at each code, from the trimsweep bench's post.log of a signoff run."""
     path = os.path.join(run, "spec", "trimsweep", TRIM_CORNER, "post.log")
     names = [f"offset_code_{code}_mv" for code in range(CODES)]
-    values = parse_values(_read(path), names)
+    values = parse_values(read_text(path), names)
     return np.array([values[name] for name in names])
 
 
@@ -43,7 +36,7 @@ def seed_offsets(run):
         match = SEED_FOLDER.fullmatch(folder)
         if not match:
             raise MeasurementError(f"unexpected trim folder {folder}")
-        values = parse_values(_read(os.path.join(folder, "command.log")),
+        values = parse_values(read_text(os.path.join(folder, "command.log")),
                               ["offset_before_mv", "offset_after_mv", "code"])
         seeds[int(match.group(1))] = values
     return dict(sorted(seeds.items()))

@@ -15,7 +15,8 @@ VALUE_COLUMNS = ("row", "where", "value", "unit", "netlist")
 SUBCIRCUIT = re.compile(r"\.subckt\s+(\S+)", re.IGNORECASE)
 
 
-def _read(path):
+def read_text(path):
+    """Text of one file of a run folder; a missing or unreadable file fails."""
     try:
         with open(path, newline="") as file:
             return file.read()
@@ -47,7 +48,7 @@ def ngspice_stage(text):
 
 def read_values(path):
     """Rows of the spec/values.csv that signoff sim leaves, by row name."""
-    text = _read(path)
+    text = read_text(path)
     reader = csv.DictReader(io.StringIO(text))
     if reader.fieldnames is None or any(column not in reader.fieldnames for column in VALUE_COLUMNS):
         raise MeasurementError(f"{path} lacks the columns {', '.join(VALUE_COLUMNS)}")
@@ -79,7 +80,7 @@ def spec_limits(config, root="."):
     while pending:
         path = pending.pop()
         try:
-            data = tomllib.loads(_read(os.path.join(root, path)))
+            data = tomllib.loads(read_text(os.path.join(root, path)))
         except tomllib.TOMLDecodeError as error:
             raise MeasurementError(f"cannot parse {path}: {error}") from None
         include = data.get("include", [])
