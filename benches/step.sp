@@ -1,7 +1,9 @@
 gavota step: 20 mV input step up and back down with 1 us edges into 40 pF, code 8, stream running
 
 .param code=8 settle={vdd < 0.375 ? 5m : 0.6m} observe=2.6m step=20m
-.param in_low={vdd/2-step/2} in_high={vdd/2+step/2}
+* centre moves the step off vdd/2, for the steps in the lower and upper half of the swing
+.param centre=0
+.param in_low={vdd/2+centre-step/2} in_high={vdd/2+centre+step/2}
 .param maxstep={vdd > 0.425 ? 10n : 50n}
 .include $ROOT/spice/gavota_ota.sp
 .include $ROOT/spice/gavota.sp

@@ -57,7 +57,7 @@ offset bench fails unless the leaves add up to the vdd source within 1 %.
      - 1.40
      - 29.4
      - 295.8
-   * - cal_driver, from vddh
+   * - cal_driver, from vddh, 15 ns edges at the stream pin
      - 12.3
      - 31.7
      - 114.6

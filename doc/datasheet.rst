@@ -5,8 +5,8 @@ gavota is a unity-gain buffer for the MPPT sampler of an energy-harvesting PMU o
 SG13G2. It takes the sampled fractional open-circuit voltage through about 10 kOhm and
 drives the 40 pF hold capacitor that the MPPT comparator reads. It runs from the 0.35 to
 0.45 V cold-start rail over 0 to 70 C. At 0.4 V and 27 C with the trim running at code 8,
-the OTA draws 29.4 nW from vdd, and the trim path draws 31.7 nW (cal_driver) and 311 nW
-(ddpm_mod) from the 1.2 V vddh, 372 nW in all. Nearly all of it keeps the DDPM stream
+the OTA draws 29.4 nW from vdd, and the trim path draws 31.7 nW (cal_driver, with 15 ns
+edges at the stream pin) and 311 nW (ddpm_mod) from the 1.2 V vddh, 372 nW in all. Nearly all of it keeps the DDPM stream
 running. A static binary-weighted trim, with the clock stopped after trim, is later work.
 
 The amplifier is a digital-based OTA (DB-OTA) after Toledo et al., "Dynamic and Static
@@ -53,7 +53,9 @@ Ports and supplies
      - Description
    * - in
      - input
-     - Sampled voltage, driven through about 10 kOhm. Rows held from vdd/2 - 40 mV to vdd/2.
+     - Sampled voltage, driven through about 10 kOhm. The offset row held from vdd/2 - 40 mV
+       to vdd/2 (before the trim change). The power row is judged at a DC input of vdd/2. At
+       tt the OTA power passes 30 nW at vdd/2 - 40 mV and at vdd/2 + 40 mV.
    * - out
      - output
      - Buffered voltage into the 40 pF hold capacitor
@@ -204,6 +206,20 @@ typ is tt_27c_400mv.
      - 0.58 mV (ff)
      - 2 mV
      - transistors, step bench
+   * - Step overshoot, 10 mV below vdd/2
+     - 20 mV step between vdd/2 - 20 mV and vdd/2, worse edge
+     - 7.75 % (tt)
+     - 7.75 %
+     - 30.1 % (ss), missed
+     - 20 % (project row, pending)
+     - transistors, step bench at centre = -0.01
+   * - Step settling, 10 mV below vdd/2
+     - as above
+     - 0.042 mV (tt)
+     - 0.042 mV
+     - 0.84 mV (ff)
+     - 2 mV (project row)
+     - transistors, step bench at centre = -0.01
    * - Start-up
      - output within 10 mV of the input
      - 0.04 ms (ff)
@@ -212,7 +228,7 @@ typ is tt_27c_400mv.
      - 5 ms
      - transistors, startup bench
    * - OTA power
-     - code 8, stream running, from vdd
+     - DC input at vdd/2, code 8, stream running, from vdd
      - 1.40 nW (ss)
      - 29.4 nW
      - 296 nW (ff)
@@ -315,7 +331,10 @@ Input range
 On the buffer before its calibration halves were gated from inp alone, the offset and power
 rows held at every corner for a DC input from vdd/2 - 40 mV to vdd/2 (offset bench swept by
 ``make input-range``, schematic, doc/input_range.rst); the sweep was not run again since. At tt the OTA
-power passes 30 nW at -60 and +20 mV, and at ff the buffer does not follow at -80 mV.
+power passed 30 nW at -60 and +20 mV, and at ff the buffer did not follow at -80 mV. On the
+present circuit the OTA power at tt passes 30 nW at vdd/2 - 40 mV: the offset bench with
+the core extracted gave 30.5 nW there and 38.3 nW at vdd/2 + 40 mV (signoff sim with
+vin_offset at -40 and +40 mV, one run each).
 
 Trim
 ----
@@ -339,13 +358,14 @@ Trim
      - 2.72 mV
      - 3 mV or less
      - transistors, trimsweep bench
-   * - Offset with the clock stopped under reset
+   * - Offset with the clock stopped under reset, 1.2 ms after the stop
      - 18.1 mV (6.4 at ss, 39.6 at ff)
      - recorded
      - transistors, offset bench
 
 With rst_n asserted and the clock stopped the stream rests low, cal_g stays low with the
-pMOS gate on, and the buffer takes the offset of code 0.
+pMOS gate on, and the buffer takes the offset of code 0. At ss the offset is still rising
+1.2 ms after the stop (6.4 mV then), because the averager there takes about 1.9 ms to 63 %.
 
 Mismatch
 --------
@@ -400,7 +420,7 @@ Power
      - 29.4 nW
      - 296 nW
      - transistors, offset bench
-   * - cal_driver, code 8
+   * - cal_driver, code 8, 15 ns edges at the stream pin
      - vddh
      - 12.3 nW
      - 31.7 nW
@@ -412,6 +432,10 @@ Power
      - 311 nW
      -
      - routed netlist, OpenSTA
+
+cal_driver's power is set mostly by the crossover current of its input inverter while the
+stream pin is between levels. The figures hold with 15 ns edges at the stream pin, from the
+bench's bridge; with the faster edges of a standard-cell output cal_driver draws less.
 
 ddpm_mod's power is one OpenSTA run on the routed netlist with its parasitics and the
 typical 1.2 V, 25 C Liberty of sg13g2_stdcell, with every pin's activity from a VCD of the
@@ -479,7 +503,14 @@ best figure. At the CI run these were:
 - Step overshoot at the crossing tt_27c_400mv_bcs: 26.0 % on the present circuit, against
   20 %. The follower gain at ff_70c_350mv, missed before, is met at 0.981.
 - Input range: the rows held at every corner from vdd/2 - 40 mV to vdd/2 only, before the
-  trim change.
+  trim change. On the present circuit the OTA power at tt passes 30 nW at vdd/2 - 40 mV.
+- Step overshoot 10 mV below vdd/2: 30.1 % on the falling edge at ss against 20 %
+  (step_overshoot_low). The output slews for the branch delay at ss, about 30 us where the
+  output and vcmp sit near the unit's trip point, and three attempts to shorten it or the
+  vcmp excursion each broke another row, the power or the simulator (doc/failures.rst).
+- Step timing: the overshoot depends on where the idle relay cycle stands when the step
+  arrives. The step bench runs one timing, and a hand-written deck gave 17 to 31 % for the
+  centred step at ss over several timings (doc/failures.rst).
 - Unit trip point: the unit inverter trips 25 mV below vdd/2 at tt (unit_trip).
 - Input kick: cal_g edges move in by 0.55 mV pp at tt and 1.40 mV pp at ff, against the
   plan's 0.5 mV.

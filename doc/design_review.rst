@@ -421,3 +421,9 @@ target makes.
      - minor
      - Smaller averager caps; start-up at ss measured.
      - start-up bench at every corner in CI.
+   * - ST1
+     - A step 10 mV below vdd/2 overshoots 30.1 % at ss. The run-gated swing clamp
+       proposed for it chattered at ff and stopped the simulator at tt.
+     - serious
+     - None kept (doc/failures.rst).
+     - step bench in CI (step_overshoot_low, pending).

@@ -454,3 +454,63 @@ devices, whose drains the switches swing. With the redrawn core the offset bench
 Attempt: the calibration pMOS went to half a unit (1.2/2) with the trim change, which
 halves their gate-drain capacitance. The .ci/run of commit bd00584 gave 0.55 mV pp at tt and
 1.40 mV pp at ff, still above the plan's line, so input_kick stays in signoff/pending.
+
+A 20 mV step below vdd/2 overshot at the slow corner
+----------------------------------------------------
+
+The step bench with its step moved 10 mV below vdd/2 (from vdd/2 - 20 mV to vdd/2 and
+back, ``--at centre=-0.01``) gave 30.1 % on the falling edge at ss_0c_350mv, against
+18.2 % for the centred step, and 25.7 % with the step 30 mV below vdd/2. At +30 mV it gave
+0.2 %, at tt 7.8 % and at ff 15.2 % (signoff sim of the step bench, core extracted, one run
+each). The row step_overshoot_low now holds the step at -10 mV at every corner.
+
+Cause: slew times the branch delay, which is longest where the output sits near the unit's
+trip point, below vdd/2. Read on the falling edge at ss: the loop was in (0, 0) when the
+input fell, so vcmp rose by 22 mV for 37 us before x_n answered, and the output then
+discharged in one run of 75 us. During the run a_n sat at 27 mV. It reached the threshold
+of the first chain inverter (about 150 mV) 17 us after the output had passed its final
+value, and the output stopped 6.0 mV below it. A block bench of branch n (vcmp held, out
+ramped through its trip at 350 V/s) took 29 us from the trip to x_n with vcmp at 139 mV
+and 24 us at 119 mV, because the first stage's current is smallest where out and vcmp sit
+near the unit's trip point. a_n carries 17.5 fF (the cal_filter dummy drains 3.6 fF, SUMN
+3.6, the chain inverter 2.0, wiring 3.7, INV1N the rest), and the delay grows as the
+square root of it. The chain inverter's sizes moved it by 2 us or less.
+
+The overshoot also depends on where the idle relay cycle stands when the step arrives. A
+hand-written deck outside the project (the whole buffer with the stream from a 250 kHz pulse
+source, 100 ns step cap, a train of 20 mV steps held 2.6 ms each) gave 29 to 30 % at
+-10 mV and 17 to 31 % for the centred step on the three falling edges of each run at ss,
+so the step bench's 18.2 % is one timing among them.
+
+Three attempts, none kept:
+
+- Swing clamps on a_p and a_n, always on: an nMOS source follower from vdd with its gate
+  on the first chain inverter's output limits the low swing, a pMOS follower the high
+  swing. The block delay at ss fell from 29 to 15 us. The step bench at ss gave 0.2 % at
+  -10 mV falling but 33.6 % rising, and 25.6 % rising for the centred step, because the
+  pMOS follower clamps a_n only at 250 mV there. The offset bench at tt gave 34.9 nW
+  (dm_chain from 2.9 to 7.7 nW), because a clamped node keeps the first stage in
+  saturation and the chain inverter near its threshold. With an nMOS diode as the high
+  clamp the hand-written deck drew 36.4 nW at tt, against 28.8 nW as built.
+- A weaker MPcmp, so that vcmp moves less during one branch delay. 0.15/1 gave 3.1 % at
+  -10 mV, 10.5 % centred, 6.3 % at -30 mV and 7.5 % at +30 mV at ss, 6.3 % at tt, 27.9 nW
+  at tt and 1199 Hz at ss, but a vcmp rise slew of 208 V/s against the 251 V/s of its
+  row. 0.2/1 (397 V/s, 1452 Hz, 28.9 nW) gave 17.1 % at -10 mV and 0.7 % centred at ss,
+  but 19.5 % rising at -10 mV and 11.3 % centred at tt, and the hand-written deck found
+  rising edges of up to 27.9 % at -10 mV and 20.9 % centred at tt over six timings each,
+  against 10.8 and 6.5 % as built. MNcmp at 0.15/80 beside it gave 18.6 % rising at tt.
+  0.175/1 gave 300 V/s, and 23.6 % at +30 mV at ss in the hand-written deck. Each size
+  moves the miss between the corners and the halves of the swing.
+- Swing clamps closed only during an output run, through nMOS switches on the run state
+  of x_p and x_n, so that the idle states keep today's power. This changed the
+  architecture and was reviewed first (doc/design_review.rst): enabled from its own branch
+  a clamp chatters near the trip at ff, the follower loop rings with a damping ratio near
+  0.2 at tt, and the glitch states between (0, 0) and (1, 1) close the clamps. In the
+  hand-written deck with MPcmp at 0.2/1 it gave 11.5 % at worst at ss, and without the
+  MPcmp change 4.9 % at ff against 11.8 % as built, but every variant stopped with timestep too small at tt (50 ns cap, between 0.65 and
+  3.3 ms), also with the review's wiring and diode clamps, so it cannot run in the benches.
+
+Fix: none kept. The circuit is unchanged, and step_overshoot_low stays in signoff/pending
+with its figure. A step that overshoots by less than 20 % at every timing needs the branch
+delay at ss about halved, which a swing clamp gives only at 5 to 8 nW more at tt, or a
+first stage that draws more at ss against tt than the lv devices allow.

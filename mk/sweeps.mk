@@ -16,7 +16,7 @@ SWEEP_TABLE := $(PYTHON) -m gavota.sweeps
 sweep_runs = xargs -P $(SWEEP_JOBS) -L 1 sh -c \
 	'signoff sim $(1) "$$@" $(SWEEP_VIEW) -j 1 --out $(2)/$$0 | tee $(2)/$$0.out'
 
-.PHONY: seed-spans crossings input-range
+.PHONY: seed-spans crossings input-range step-levels
 
 # SEED SPANS
 # The seeds are those of the offset_trimmed row (1 to 20), at the two outer corners.
@@ -72,3 +72,23 @@ input-range: all $(PACKAGES)
 		--expect $(words $(RANGE_RUNS)) > $(SWEEP_DIR)/$(RANGE_NAME).txt.new; \
 		status=$$?; mv $(SWEEP_DIR)/$(RANGE_NAME).txt.new $(SWEEP_DIR)/$(RANGE_NAME).txt; \
 		cat $(SWEEP_DIR)/$(RANGE_NAME).txt; exit $$status
+
+# STEP LEVELS
+# The step bench with its 20 mV step centred STEP_CENTRES away from vdd/2 (in volts), on the
+# drawn core as in CI. CI runs the centred step and the one centred 10 mV below vdd/2.
+STEP_CORNERS := tt_27c_400mv ss_0c_350mv ff_70c_450mv
+STEP_CENTRES := -0.03 0.03
+STEP_NAME := step_levels
+STEP_RUNS = $(foreach corner,$(STEP_CORNERS),$(foreach centre,$(STEP_CENTRES),$(corner)_centre_$(centre)))
+
+step-levels: SWEEP_VIEW :=
+step-levels: all layout $(PACKAGES)
+	rm -rf $(SWEEP_DIR)/$(STEP_NAME)
+	@mkdir -p $(SWEEP_DIR)/$(STEP_NAME)
+	for corner in $(STEP_CORNERS); do for centre in $(STEP_CENTRES); do \
+		echo $${corner}_centre_$$centre step --corner $$corner --at centre=$$centre; \
+	done; done | $(call sweep_runs,signoff/gavota.toml,$(SWEEP_DIR)/$(STEP_NAME))
+	$(SWEEP_TABLE) benches $(STEP_RUNS:%=$(SWEEP_DIR)/$(STEP_NAME)/%.out) \
+		--expect $(words $(STEP_RUNS)) > $(SWEEP_DIR)/$(STEP_NAME).txt.new; \
+		status=$$?; mv $(SWEEP_DIR)/$(STEP_NAME).txt.new $(SWEEP_DIR)/$(STEP_NAME).txt; \
+		cat $(SWEEP_DIR)/$(STEP_NAME).txt; exit $$status

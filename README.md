@@ -67,6 +67,8 @@ rows, of the 0.05 half band); a negative margin is a miss.
 | closed-loop bandwidth (bandwidth) | 1 kHz | 8 kHz or more | 1540 Hz | 8 kHz or more | 54 % |
 | step overshoot, worse edge (step_overshoot) | 20 % | 9.9 % | 18.2 % | 13.1 % | 9 % |
 | step settling from 2 ms, worse edge (step_settle) | 2 mV | 0.06 mV | 0.13 mV | 0.58 mV | 71 % |
+| step overshoot 10 mV below vdd/2, worse edge (step_overshoot_low, pending) | 20 % | 7.75 % | 30.1 % | 15.2 % | -51 % |
+| step settling 10 mV below vdd/2 (step_settle_low) | 2 mV | 0.042 mV | 0.054 mV | 0.84 mV | 58 % |
 | start-up (startup) | 5 ms | 0.21 ms | 0.83 ms | 0.04 ms | 83 % |
 | OTA power at code 8 (power, power_low stretch) | 30 nW, 15 nW | 29.4 nW | 1.40 nW | 296 nW | 1.9 % (stretch missed) |
 | static gain at code 0 (gain_code0, pending) | 0.95 to 1.05 | 0.986 | 0.920 | 0.977 | -59 % |
@@ -79,12 +81,12 @@ rows, of the 0.05 half band); a negative margin is a miss.
 | output fall slew (output_fall_slew) | 251 V/s | 1382 V/s | 351 V/s | 2897 V/s | 40 % |
 | vcmp rise slew (vcmp_rise_slew) | 251 V/s | 15051 V/s | 595 V/s | 73291 V/s | 137 % |
 | vcmp fall slew (vcmp_fall_slew) | 600 V/s | 8789 V/s | 2405 V/s | 17868 V/s | 301 % |
-| cal_driver power from vddh | reported apart | 31.7 nW | 12.3 nW | 115 nW | |
+| cal_driver power from vddh, 15 ns edges at the stream pin | reported apart | 31.7 nW | 12.3 nW | 115 nW | |
 | output stage's own power (power_output_stage_nw) | 3 nW (plan) | 0.17 nW | 0.01 nW | 10.5 nW | |
 | output ripple at code 8 | 2 mV pp (plan) | 0.23 mV | 0.03 mV | 0.82 mV | |
 | vcmp ripple at code 8 | 40 mV pp (plan) | 22.7 mV | 39.1 mV | 18.8 mV | |
 | input kick, in_ripple_pp_mv | 0.5 mV pp (plan) | 0.55 mV | 0.17 mV | 1.40 mV | |
-| offset with the clock stopped under reset | recorded | 18.1 mV | 6.4 mV | 39.6 mV | |
+| offset with the clock stopped under reset, 1.2 ms after the stop | recorded | 18.1 mV | 6.4 mV, still rising | 39.6 mV | |
 
 The modulator's rows are judged once, in Icarus and in the OpenROAD flow:
 
@@ -104,8 +106,13 @@ offset_code8), weak_output (MNout at a quarter of its width, output_fall_slew), 
 in reversed bit order, modulator_bench).
 
 At tt the buffer draws 29.4 nW from vdd and the trim path 31.7 nW (cal_driver) and 311 nW
-(ddpm_mod) from vddh. The step overshoot, the spans, the step and the power keep less than
-20 % margin, and doc/corners.rst lists them with what was tried. The trimmed seeds land at
+(ddpm_mod) from vddh. The cal_driver figures hold with 15 ns edges at the stream pin, from the
+bench's bridge; with the faster edges of a standard-cell output cal_driver draws less. At ss
+the offset with the clock stopped is still rising 1.2 ms after the stop, because the
+averager there takes about 1.9 ms to 63 %. The step overshoot, the spans, the step and the power keep less than
+20 % margin, and doc/corners.rst lists them with what was tried. A 20 mV step between vdd/2 -
+20 mV and vdd/2 overshoots 30.1 % at ss, and the overshoot of every step depends on where the
+idle relay cycle stands when the step arrives (doc/failures.rst, signoff/pending). The trimmed seeds land at
 codes 6 to 9. Their offsets after trim lie between -0.1 and 3.2 mV but for one seed at
 7.0 mV, which lies off the interpolation between its static states by more than the 2 mV
 of the plan; that seed was not examined further. The trim bench's gain at the chosen code,
@@ -135,7 +142,7 @@ doc/layout.rst gives its floorplan, checks and extracted wiring.
 
 | port | direction | description |
 |---|---|---|
-| in | input | sampled voltage through about 10 kOhm; offset and power rows held at every corner from vdd/2 - 40 mV to vdd/2 (`make input-range`, schematic, doc/input_range.rst) |
+| in | input | sampled voltage through about 10 kOhm. The offset row held from vdd/2 - 40 mV to vdd/2 (before the trim change, `make input-range`, doc/input_range.rst). The power row is judged at a DC input of vdd/2. At tt the OTA power passes 30 nW at vdd/2 - 40 mV and at vdd/2 + 40 mV (30.5 and 38.3 nW, offset bench with vin_offset at -40 and +40 mV, signoff sim, core extracted). |
 | out | output | buffered voltage into the 40 pF hold capacitor |
 | stream | input | DDPM trim stream from ddpm_mod, 0 to vddh |
 | vdd | supply | 0.35 to 0.45 V cold-start rail |
